@@ -1,12 +1,24 @@
 CELLS := errtank_core errtank_tail errtank_var errtank_bank errtank_buf
+DRAWN := errtank_core errtank_var errtank_bank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/errtank.toml
 CORNER ?= tt
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist sim tuning startup signoff test clean
+# The benches' scripts run as python3, so the project's own environment comes first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlist sim
+.PHONY: all venv netlist layout sim tuning startup signoff test clean
+
+all: sim
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlist: $(NETLISTS)
 
@@ -16,19 +28,30 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
 
-sim: netlist
-	signoff sim $(CONFIG) osc --corner $(CORNER)
+layout: $(DRAWN:%=build/layout/%.mag)
 
-tuning: netlist
-	signoff sim $(CONFIG) tuning --corner $(CORNER)
+# Magic exits 0 after a Tcl error, so a missing .mag is the failure.
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath $<) </dev/null >$*.magic.log 2>&1
+	@test -f $@ || { tail -20 $(@D)/$*.magic.log; echo "magic wrote no $@"; exit 1; }
 
-startup: netlist
-	signoff sim $(CONFIG) startup --corner $(CORNER)
+# The whole VCO at one corner without mismatch samples: steady oscillation, then start-up.
+sim: venv netlist
+	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
 
-signoff: netlist
+tuning: venv netlist
+	signoff sim $(CONFIG) tuning --corner $(CORNER) --samples 0
+
+startup: venv netlist
+	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
+
+signoff: venv netlist layout
 	signoff run $(CONFIG)
 
-test: netlist
+test: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -10,12 +10,13 @@ VGROUND vss 0 0
 
 * EN AND BAND THROUGH KIT BUFFERS
 xbufen enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
-VBANDIN bandin 0 {band*vdd}
+VBANDIN bandin 0 pwl(0 {band*vdd} 1 {band*vdd})
 xbufband bandin vss vss vdd vdd band sky130_fd_sc_hd__buf_2
 
 * LOOP FILTER SOURCE
-VTUNESRC tunesrc 0 {vtune}
-RTUNE tunesrc vtune 10k
+* tune_r = 10k is the loop filter's source; the tuning bench drives the pin directly.
+VTUNESRC tunesrc 0 pwl(0 {vtune} 1 {vtune}) ac 1
+RTUNE tunesrc vtune {tune_r}
 CTUNE vtune vss 20p
 
 * BIAS CURRENT SINK

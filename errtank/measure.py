@@ -8,6 +8,7 @@ CYCLES = 50          # cycles in a frequency or swing window
 FLOOR_VPP = 0.3      # least differential envelope that counts as oscillation
 FLATNESS = 0.02      # largest spread of the envelope over the window
 MIN_ROWS = 100
+OXIDE_RATING_V = 1.95  # thin oxide; a node inside the rails at a higher supply is no overstress
 
 
 class MeasureError(Exception):
@@ -120,6 +121,33 @@ def settle_time(time, value, start, target, level=0.0):
     return float(edges[short[-1] + 2] - start)
 
 
+# OXIDE
+
+BUFFER_NODES = ("gate", "head", "middle", "foot")
+VARACTOR_NODES = ("vtune", "ga1", "gc1", "ga2", "gc2")
+
+
+def buffer_gate_stress(wave, inside):
+    """Largest voltage from either buffer's first-stage gate to a terminal or bulk of its devices."""
+    worst = 0.0
+    for side in "pn":
+        gate = wave["gate" + side][inside]
+        for terminal in (wave["head" + side], wave["middle" + side], wave["foot" + side], wave["vdd"]):
+            worst = max(worst, float(np.max(np.abs(gate - terminal[inside]))))
+        worst = max(worst, float(np.max(np.abs(gate))))
+    return worst
+
+
+def varactor_stress(wave, inside):
+    """Largest gate-to-terminal voltage of the varactors: source, drain and well."""
+    worst = 0.0
+    for side in "12":
+        for gate, terminals in (("ga", ["vtune"]), ("gc", ["vtune", "vdd"])):
+            for terminal in terminals:
+                worst = max(worst, float(np.max(np.abs(wave[gate + side][inside] - wave[terminal][inside]))))
+    return worst
+
+
 # BENCHES
 
 def _say(name, value, digits=6):
@@ -133,40 +161,139 @@ def _folder():
     return Path(folder)
 
 
-def tuning(folder, bands=(0, 1), tunes=(0.2, 0.55, 0.9, 1.25, 1.6)):
-    """Frequency at each band and tune voltage, band edges, overlap and the flattest tune step."""
-    table, missing = {}, []
+RAMP = (100e-9, 380e-9)        # VTUNE ramp of the tuning bench, 0.2 to 1.6 V
+HOLD_LOW = (80e-9, 100e-9)     # windows at the held ends
+HOLD_HIGH = (395e-9, 420e-9)
+TUNE_LOW, TUNE_HIGH, TUNE_STEP = 0.2, 1.6, 0.05
+NOISE_TUNES = (0.2, 0.55, 0.9, 1.25, 1.6)
+OFFSET_HZ = 1e6
+SEGMENT_GATES = {"A": ("xvco.xvar.ga1", "xvco.xvar.ga2"), "C": ("xvco.xvar.gc1", "xvco.xvar.gc2")}
+SEGMENT_BIAS = {"A": None, "C": "xvco.xvar.bc"}
+NOISE_NODES = ("vtune", *[node for pair in SEGMENT_GATES.values() for node in pair], "xvco.xvar.bc")
+
+
+def window_frequency(edges, start, stop, least=10):
+    """Mean frequency of the whole cycles between two times."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < least:
+        raise NotOscillating(f"{len(inside)} crossings between {1e9 * start:.0f} and {1e9 * stop:.0f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def ramp_curve(time, vd, vtune):
+    """(tune voltages, frequencies): both held ends and every 50 mV bin of the ramp."""
+    edges = rising_crossings(time, vd)
+    held = (time >= HOLD_LOW[0]) & (time <= HOLD_LOW[1])
+    if held.sum() < MIN_ROWS or np.ptp(vd[held]) < FLOOR_VPP:
+        raise NotOscillating("no settled swing before the ramp")
+    bounds = np.round(np.arange(TUNE_LOW, TUNE_HIGH + TUNE_STEP / 2, TUNE_STEP), 3)
+    ramp = (time >= RAMP[0]) & (time <= RAMP[1])
+    times = np.interp(bounds, vtune[ramp], time[ramp])
+    tunes = [TUNE_LOW] + list((bounds[:-1] + bounds[1:]) / 2) + [TUNE_HIGH]
+    freqs = [window_frequency(edges, *HOLD_LOW)]
+    freqs += [window_frequency(edges, a, b) for a, b in zip(times[:-1], times[1:])]
+    freqs.append(window_frequency(edges, *HOLD_HIGH))
+    return np.array(tunes), np.array(freqs)
+
+
+def read_noise(path):
+    """Output noise density (V/rtHz) at the single frequency of an ngspice noise record."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text(errors="replace").split("\n")[1:] if line.strip()]
+    if len(lines) != 1 or len(lines[0]) != 2:
+        raise MeasureError(f"{path}: expected one frequency and one density")
+    frequency_hz, density = (float(word) for word in lines[0])
+    if abs(frequency_hz - OFFSET_HZ) > 1 or not np.isfinite(density) or density <= 0:
+        raise MeasureError(f"{path}: density {density} at {frequency_hz} Hz")
+    return density
+
+
+def fm_dbc(slope_hz_per_v, density):
+    """Phase noise at the offset from a white control-voltage noise: K^2 S / (2 fm^2)."""
+    return 10 * np.log10(slope_hz_per_v ** 2 * density ** 2 / (2 * OFFSET_HZ ** 2))
+
+
+def tuning(folder, bands=(0, 1)):
+    """Both bands on the VTUNE ramp: edges, overlap, spans, the steepest 50 mV and its FM noise."""
+    curves, missing = {}, []
     for band in bands:
-        for tune in tunes:
-            wave = read_wave(folder / f"tuning_b{band}_v{tune:.2f}.txt", ["vd"])
-            try:
-                table[band, tune] = frequency(wave["time"], wave["vd"])
-            except NotOscillating as reason:
-                missing.append(f"band {band} at {tune} V: {reason}")
-                continue
-            _say(f"f_b{band}_v{round(100 * tune):03d}_ghz", table[band, tune] / 1e9)
+        wave = read_wave(folder / f"tuning_b{band}.txt", ["vd", "vtune"])
+        try:
+            curves[band] = ramp_curve(wave["time"], wave["vd"], wave["vtune"])
+        except NotOscillating as reason:
+            missing.append(f"band {band}: {reason}")
     for line in missing:
-        print(f"no frequency for {line}", file=sys.stderr)
+        print(f"no tuning curve for {line}", file=sys.stderr)
     if missing:
         return
-    edges = {band: (min(table[band, t] for t in tunes), max(table[band, t] for t in tunes)) for band in bands}
+    for band, (tunes, freqs) in curves.items():
+        rows = "\n".join(f"{tune:.3f},{freq:.6e}" for tune, freq in zip(tunes, freqs))
+        (folder / f"curve_b{band}.csv").write_text(f"vtune_v,frequency_hz\n{rows}\n")
+    points = (0.2, 0.55, 0.9, 1.25, 1.6)
+    table = {(band, tune): float(np.interp(tune, *curves[band])) for band in bands for tune in points}
+    for band, tune in table:
+        _say(f"f_b{band}_v{round(100 * tune):03d}_ghz", table[band, tune] / 1e9)
+    edges = {band: (curves[band][1].min(), curves[band][1].max()) for band in bands}
     _say("f_min_ghz", min(low for low, _ in edges.values()) / 1e9)
     _say("f_max_ghz", max(high for _, high in edges.values()) / 1e9)
     low_band, high_band = sorted(bands, key=lambda band: edges[band][0])
     _say("overlap_mhz", (edges[low_band][1] - edges[high_band][0]) / 1e6)
-    middle = tunes[len(tunes) // 2]
-    _say("band_step_pct", 100 * (table[high_band, middle] / table[low_band, middle] - 1))
+    _say("band_step_pct", 100 * (table[high_band, 0.9] / table[low_band, 0.9] - 1))
+
+    steepest = {}
     for band in bands:
+        tunes, freqs = curves[band]
         low, high = edges[band]
-        steps = [abs(table[band, a] - table[band, b]) for a, b in zip(tunes[:-1], tunes[1:])]
+        _say(f"span_b{band}_mhz", (high - low) / 1e6)
         _say(f"span_b{band}_pct", 100 * (high / low - 1))
+        steps = [abs(table[band, a] - table[band, b]) for a, b in zip(points[:-1], points[1:])]
         _say(f"least_step_b{band}_pct", 100 * min(steps) / (high - low))
+        inner = slice(1, -1)
+        slopes = np.diff(freqs[inner]) / TUNE_STEP
+        index = int(np.argmax(np.abs(slopes)))
+        steepest[band] = (float(np.mean(tunes[inner][index:index + 2])), float(abs(slopes[index])))
+        _say(f"slope_b{band}_peak_mhz_v", steepest[band][1] / 1e6)
+        _say(f"slope_b{band}_at_v", steepest[band][0])
+        _say(f"slope_b{band}_average_to_peak", (high - low) / (TUNE_HIGH - TUNE_LOW) / steepest[band][1])
+        direction = np.sign(freqs[-1] - freqs[0])
+        reverse = max(0.0, float(np.max(-direction * slopes)))
+        _say(f"slope_b{band}_reversal_mhz_v", reverse / 1e6)
+    _say("slope_peak_mhz_v", max(slope for _, slope in steepest.values()) / 1e6)
+
+    # FM noise at each band's steepest point, from the densities at the five noise points
+    worst_tune, worst_gate = -np.inf, -np.inf
+    for band in bands:
+        at, slope = steepest[band]
+
+        def density(node):
+            values = [read_noise(folder / f"noise_b{band}_v{tune:.2f}_{node}.txt") for tune in NOISE_TUNES]
+            return float(np.exp(np.interp(at, NOISE_TUNES, np.log(values))))
+
+        tune_term = fm_dbc(slope, density("vtune"))
+        # A segment carrying a share s of the slope adds s^2 K^2 (S_gate / 2 + S_bias): each half's gate
+        # moves half of it on its own resistor's noise, and the bias node moves both halves at once.
+        # The density at a gate holds its bias node's too. The shares are not measured here, and as they
+        # sum to one, the largest segment term bounds the sum.
+        terms = []
+        for segment, gates in SEGMENT_GATES.items():
+            gate = max(density(node) ** 2 for node in gates)
+            bias = density(SEGMENT_BIAS[segment]) ** 2 if SEGMENT_BIAS[segment] else 0.0
+            terms.append((gate + bias) / 2)
+        gate_term = fm_dbc(slope, np.sqrt(max(terms)))
+        _say(f"fm_vtune_b{band}_dbc_hz", tune_term)
+        _say(f"fm_gates_b{band}_dbc_hz", gate_term)
+        worst_tune, worst_gate = max(worst_tune, tune_term), max(worst_gate, gate_term)
+    _say("fm_vtune_dbc_hz", worst_tune)
+    _say("fm_gates_dbc_hz", worst_gate)
+    _say("fm_total_dbc_hz", 10 * np.log10(10 ** (worst_tune / 10) + 10 ** (worst_gate / 10)))
 
 
 def osc(folder):
     """Steady-state swings, supply and core current, and the bias points of the tail and bank."""
     wave = read_wave(folder / "osc.txt", ["vd", "outp", "outn", "idd", "icore", "top", "td", "sw1", "sw2", "vdd", "ibias",
-                                          "vtune", "tp", "tn", "gv1", "gv2", "gp1", "gp2"])
+                                          "vtune", "tp", "tn", "ga1", "gc1", "ga2", "gc2", "gp1", "gp2"])
     time = wave["time"]
     try:
         first, last, window = settled_window(time, wave["vd"])
@@ -200,17 +327,24 @@ def osc(folder):
     def held(name):
         return wave[name][inside]
 
-    varactor = [np.abs(held(gate) - held(terminal)) for gate in ("gv1", "gv2") for terminal in ("vtune", "vdd")]
+    varactor = [np.abs(held(gate + side) - held(terminal)) for side in "12"
+                for gate, terminals in (("ga", ["vtune"]), ("gc", ["vtune", "vdd"])) for terminal in terminals]
     pair = [np.abs(held(gate) - held(terminal)) for gate, drain in (("gp1", "tp"), ("gp2", "tn"))
             for terminal in (drain, "top")]
     pair += [np.abs(held("tn")), np.abs(held("tp")), np.abs(held("tp") - held("tn"))]
+    rating = max(OXIDE_RATING_V, supply)
     _say("varactor_oxide_max_v", max(trace.max() for trace in varactor))
     _say("pair_oxide_max_v", max(trace.max() for trace in pair))
+    _say("varactor_oxide_pct", 100 * max(trace.max() for trace in varactor) / rating)
+    _say("pair_oxide_pct", 100 * max(trace.max() for trace in pair) / rating)
+    _say("bank_node_max_pct", 100 * switch_nodes.max() / rating)
 
 
 def startup(folder):
     """Time from the EN edge to 90% of the final tank swing and to 1.2 Vpp on both outputs."""
-    wave = read_wave(folder / "startup.txt", ["vd", "outp", "outn", "en", "vdd", "tg", "icore"])
+    wave = read_wave(folder / "startup.txt", ["vd", "outp", "outn", "en", "vdd", "tg", "icore",
+                                              *[node + side for side in "pn" for node in BUFFER_NODES],
+                                              *VARACTOR_NODES])
     time = wave["time"]
     supply = float(np.median(wave["vdd"][-100:]))
     edges = rising_crossings(time, wave["en"], supply / 2)
@@ -235,8 +369,110 @@ def startup(folder):
     _say("tail_gate_shift_mv", 1e3 * (wave["tg"][end].mean() - wave["tg"][before][-1]))
     _say("icore_end_ma", 1e3 * wave["icore"][end].mean())
 
+    # Oxide from the EN edge on
+    rating = max(OXIDE_RATING_V, supply)
+    after = time >= edges[0]
+    _say("buffer_gate_max_v", buffer_gate_stress(wave, after))
+    _say("buffer_gate_pct", 100 * buffer_gate_stress(wave, after) / rating)
+    _say("varactor_oxide_pct", 100 * varactor_stress(wave, after) / rating)
 
-BENCHES = {"tuning": tuning, "osc": osc, "startup": startup}
+
+def entoggle(folder):
+    """Tail bias and core current after short EN-low pulses, against the level before the first EN."""
+    wave = read_wave(folder / "entoggle.txt", ["vd", "en", "vdd", "tg", "icore",
+                                               *[node + side for side in "pn" for node in BUFFER_NODES]])
+    time = wave["time"]
+    supply = float(np.median(wave["vdd"]))
+    rises = rising_crossings(time, wave["en"], supply / 2)
+    if len(rises) != 3:
+        raise MeasureError(f"EN rises {len(rises)} times, expected three")
+    before = wave["tg"][time < rises[0]][-1]
+    shifts, currents = [], []
+    for rise, following in zip(rises[1:], [*rises[2:], None]):
+        stop = (following - 40e-9) if following is not None else time[-1]
+        window = (time > stop - 20e-9) & (time <= stop)
+        shifts.append(1e3 * (wave["tg"][window].mean() - before))
+        currents.append(1e3 * wave["icore"][window].mean())
+    for index, (shift, current) in enumerate(zip(shifts, currents)):
+        label = ("after_30ns", "after_120ns")[index]
+        _say(f"tail_gate_shift_{label}_mv", shift)
+        _say(f"icore_{label}_ma", current)
+    _say("tail_gate_shift_mv", max(shifts, key=abs))
+    _say("icore_min_ma", min(currents))
+    _say("icore_max_ma", max(currents))
+    rating = max(OXIDE_RATING_V, supply)
+    after = time >= rises[0]
+    _say("buffer_gate_max_v", buffer_gate_stress(wave, after))
+    _say("buffer_gate_pct", 100 * buffer_gate_stress(wave, after) / rating)
+
+
+def bandswitch(folder):
+    """Lowest and highest bank switch node while BAND changes under oscillation."""
+    wave = read_wave(folder / "bandswitch.txt", ["vd", "sw1", "sw2", "band"])
+    time = wave["time"]
+    edges, swings = cycle_swings(time, wave["vd"])
+    running = edges[1:][swings > FLOOR_VPP]
+    if len(running) == 0 or running[0] > 140e-9:
+        raise MeasureError("the tank does not swing before BAND changes")
+    after = time >= 140e-9
+    nodes = np.concatenate([wave["sw1"][after], wave["sw2"][after]])
+    _say("bank_node_min_v", nodes.min())
+    _say("bank_node_max_v", nodes.max())
+    late = edges[1:] > 400e-9
+    if not np.any(late) or swings[late].min() < FLOOR_VPP:
+        raise MeasureError("the tank stops after the band changes")
+    _say("tank_vpp_end", float(swings[late].mean()))
+
+
+def divider(folder):
+    """Whether each output, clocking a toggle flip-flop, is divided by exactly two."""
+    wave = read_wave(folder / "divider.txt", ["outp", "outn", "qp", "qn", "vdd"])
+    time = wave["time"]
+    supply = float(np.median(wave["vdd"]))
+    late = time[-1] - 30e-9
+    verdicts = []
+    for out, q in (("outp", "qp"), ("outn", "qn")):
+        clocks = rising_crossings(time, wave[out], supply / 2)
+        toggles = rising_crossings(time, wave[q], supply / 2)
+        clocks, toggles = clocks[clocks > late], toggles[toggles > late]
+        if len(clocks) < 20:
+            raise MeasureError(f"{out} clocks {len(clocks)} times in the last 30 ns")
+        ratio = len(toggles) / len(clocks)
+        _say(f"ratio_{q}", ratio)
+        verdicts.append(abs(ratio - 0.5) <= 1 / len(clocks))
+    _say("divides", int(all(verdicts)))
+
+
+CV_TUNES = np.round(np.arange(TUNE_LOW, TUNE_HIGH + TUNE_STEP / 2, TUNE_STEP), 3)
+
+
+def varcv(folder, carrier=2.44e9):
+    """Large-signal capacitance a side of the varactor block at each tune point, from the
+    fundamental of the current that a sine drive pushes into TP."""
+    names = [f"i(vsense{index})" for index in range(len(CV_TUNES))]
+    wave = read_wave(folder / "varcv.txt", ["drivep", *names])
+    time = wave["time"]
+    grid = np.linspace(time[0], time[0] + 5 / carrier, 5 * 64, endpoint=False)
+    if time[-1] < grid[-1]:
+        raise MeasureError("the record is shorter than five periods")
+    drive = np.interp(grid, time, wave["drivep"])
+    amplitude = (drive.max() - drive.min()) / 2
+    omega = 2 * np.pi * carrier
+    capacitance = []
+    for tune, name in zip(CV_TUNES, names):
+        current = np.interp(grid, time, wave[name])
+        charging = 2 * np.mean(current * np.cos(omega * grid))
+        capacitance.append(charging / (omega * amplitude))
+        _say(f"c_v{round(100 * tune):03d}_ff", 1e15 * capacitance[-1])
+    steps = np.diff(capacitance) / TUNE_STEP
+    _say("c_ratio", capacitance[-1] / capacitance[0])
+    _say("dc_dv_peak_ff_v", 1e15 * float(np.max(np.abs(steps))))
+    _say("dc_dv_average_to_peak", abs(capacitance[-1] - capacitance[0]) / (TUNE_HIGH - TUNE_LOW)
+         / float(np.max(np.abs(steps))))
+
+
+BENCHES = {"varcv": varcv, "tuning": tuning, "osc": osc, "startup": startup, "entoggle": entoggle, "bandswitch": bandswitch,
+           "divider": divider}
 
 
 def main(argv=None):

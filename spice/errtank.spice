@@ -9,20 +9,46 @@ xtail VDD IBIAS EN TOP VSS errtank_tail
 xcore VDD TOP TP TN VSS errtank_core
 
 * TANK
-xind TP TN VSS errtank_spiral
-xvar VDD TP TN VTUNE VSS errtank_var
-xbank VDD BAND TP TN VSS errtank_bank
+* The core's drains are the hub; the spiral, varactors, bank and buffers hang off it on met4.
+xind TPL TNL VSS errtank_spiral
+xvar VDD TPV TNV VTUNE VSS errtank_var
+xbank VDD BAND TPB TNB VSS errtank_bank
 
 * OUTPUT BUFFERS
 xbufp VDD EN TP OUTP VSS errtank_buf
 xbufn VDD EN TN OUTN VSS errtank_buf
 
-* WIRE-LOAD ESTIMATES
-* Tank nodes: about 150 um of met4 a side joining core, varactors, bank and spiral.
-CWTP TP VSS 25f
-CWTN TN VSS 25f
+* TANK WIRING
+* Estimates for the met4 runs between blocks, 6 um wide: 150 um to the varactors and to the bank,
+* 50 um to the spiral's ports, each with its capacitance at the far end.
+RWTPV TP TPV sky130_fd_pr__res_generic_m4 w=6 l=150
+RWTNV TN TNV sky130_fd_pr__res_generic_m4 w=6 l=150
+RWTPB TP TPB sky130_fd_pr__res_generic_m4 w=6 l=150
+RWTNB TN TNB sky130_fd_pr__res_generic_m4 w=6 l=150
+RWTPL TP TPL sky130_fd_pr__res_generic_m4 w=6 l=50
+RWTNL TN TNL sky130_fd_pr__res_generic_m4 w=6 l=50
+CWTPV TPV VSS 10f
+CWTNV TNV VSS 10f
+CWTPB TPB VSS 10f
+CWTNB TNB VSS 10f
+CWTPL TPL VSS 5f
+CWTNL TNL VSS 5f
 CWTOP TOP VSS 10f
 CWOUTP OUTP VSS 5f
 CWOUTN OUTN VSS 5f
+
+* MIM BOTTOM PLATES
+* The kit's MIM model leaves out the metal3 plate's capacitance to substrate: 12.4 aF/um2 and
+* 41 aF/um of edge from Magic's sky130 extraction rules, on each plate that is not on a rail.
+CBPCORE1 xcore.GP1 VSS 7f
+CBPCORE2 xcore.GP2 VSS 7f
+CBPVA1 xvar.GA1 VSS 6.2f
+CBPVC1 xvar.GC1 VSS 4.7f
+CBPVA2 xvar.GA2 VSS 6.2f
+CBPVC2 xvar.GC2 VSS 4.7f
+CBPBANK1 xbank.SW1 VSS 2.7f
+CBPBANK2 xbank.SW2 VSS 2.7f
+CBPBUFP xbufp.GATE VSS 3.8f
+CBPBUFN xbufn.GATE VSS 3.8f
 
 .ends errtank

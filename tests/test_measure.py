@@ -96,16 +96,27 @@ def test_good_record_reads(tmp_path):
     assert np.allclose(wave["vd"], value, atol=1e-8)
 
 
-# TUNING TABLE
+# TUNING CURVE
 
 TUNES = (0.2, 0.55, 0.9, 1.25, 1.6)
+NODES = measure.NOISE_NODES
 
 
-def write_tuning(folder, curves, amplitude=0.6):
+def ramp(time):
+    return np.interp(time, [0, 100e-9, 380e-9, 420e-9], [0.2, 0.2, 1.6, 1.6])
+
+
+def write_tuning(folder, curves, amplitude=0.6, density=5e-9, step=4e-12):
+    """Ramp records whose frequency follows each band's curve through the five tune points."""
+    time = np.arange(0, 420e-9, step)
     for band, curve in curves.items():
-        for tune, frequency in zip(TUNES, curve):
-            time, value = sine(frequency, amplitude)
-            write_wave(folder / f"tuning_b{band}_v{tune:.2f}.txt", time, vd=value)
+        frequency = np.interp(ramp(time), TUNES, curve)
+        phase = 2 * math.pi * np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)])
+        write_wave(folder / f"tuning_b{band}.txt", time, vd=amplitude * np.sin(phase + 0.7), vtune=ramp(time))
+        for tune in TUNES:
+            for node in NODES:
+                (folder / f"noise_b{band}_v{tune:.2f}_{node}.txt").write_text(
+                    f"frequency onoise_spectrum\n1.0e+06 {density:.6e}\n")
 
 
 def figures(text):
@@ -124,7 +135,30 @@ def test_band_edges_and_overlap_in_either_order(tmp_path, capsys, curves):
     assert found["f_min_ghz"] == pytest.approx(2.33, rel=1e-4)
     assert found["f_max_ghz"] == pytest.approx(2.70, rel=1e-4)
     assert found["overlap_mhz"] == pytest.approx(100, abs=0.5)
-    assert found["band_step_pct"] == pytest.approx(100 * (2.58 / 2.45 - 1), rel=1e-3)
+    # read from 50 mV bins, which average the curve across its bend at 0.9 V
+    assert found["band_step_pct"] == pytest.approx(100 * (2.58 / 2.45 - 1), rel=5e-3)
+
+
+def test_steepest_step_and_its_fm_noise(tmp_path, capsys):
+    # The steepest piece of both curves is 0.55 to 0.9 V: 80 MHz in 0.35 V.
+    write_tuning(tmp_path, {0: HIGH, 1: LOW}, density=5e-9)
+    measure.tuning(tmp_path)
+    found = figures(capsys.readouterr().out)
+    slope = 80e6 / 0.35
+    assert found["slope_peak_mhz_v"] == pytest.approx(slope / 1e6, rel=0.03)
+    assert 0.55 <= found["slope_b0_at_v"] <= 0.9
+    assert found["slope_b0_reversal_mhz_v"] == 0
+    expected = 10 * math.log10(slope ** 2 * 25e-18 / 2e12)
+    assert found["fm_vtune_dbc_hz"] == pytest.approx(expected, abs=0.3)
+    # segment C's gate and its bias node at the same density: (S + S) / 2 at the whole slope
+    assert found["fm_gates_dbc_hz"] == pytest.approx(expected, abs=0.3)
+
+
+def test_rising_step_is_a_reversal(tmp_path, capsys):
+    bent = [2.70e9, 2.66e9, 2.68e9, 2.50e9, 2.46e9]
+    write_tuning(tmp_path, {0: bent, 1: LOW})
+    measure.tuning(tmp_path)
+    assert figures(capsys.readouterr().out)["slope_b0_reversal_mhz_v"] > 40
 
 
 def test_gap_between_bands_is_a_negative_overlap(tmp_path, capsys):
@@ -133,36 +167,44 @@ def test_gap_between_bands_is_a_negative_overlap(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["overlap_mhz"] == pytest.approx(-100, abs=0.5)
 
 
-def test_dead_point_prints_no_band_edge(tmp_path, capsys):
+def test_dead_band_prints_no_band_edge(tmp_path, capsys):
     write_tuning(tmp_path, {0: HIGH, 1: LOW})
-    time, value = sine(2.44e9, 0.05)
-    write_wave(tmp_path / "tuning_b1_v1.60.txt", time, vd=value)
+    time = np.arange(0, 420e-9, 4e-12)
+    write_wave(tmp_path / "tuning_b1.txt", time, vd=0.05 * np.sin(2 * math.pi * 2.44e9 * time), vtune=ramp(time))
     measure.tuning(tmp_path)
     found = figures(capsys.readouterr().out)
     assert "f_min_ghz" not in found and "overlap_mhz" not in found
     assert "f_b1_v160_ghz" not in found
 
 
-def test_missing_tuning_point_fails(tmp_path):
+def test_missing_tuning_record_fails(tmp_path):
     write_tuning(tmp_path, {0: HIGH, 1: LOW})
-    (tmp_path / "tuning_b0_v0.90.txt").unlink()
+    (tmp_path / "tuning_b0.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.tuning(tmp_path)
 
 
-# THE TUNING DECK ITSELF
+def test_missing_noise_record_fails(tmp_path, capsys):
+    write_tuning(tmp_path, {0: HIGH, 1: LOW})
+    (tmp_path / "noise_b1_v0.90_xvco.xvar.gc2.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.tuning(tmp_path)
+    assert "fm_gates_dbc_hz" not in capsys.readouterr().out
 
-def test_tuning_deck_prints_no_frequency_without_bias(tmp_path):
-    done = subprocess.run(["signoff", "sim", "signoff/errtank.toml", "tuning", "--corner", "tt", "--at", "ibias=0",
-                           "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=3600)
+
+# A DEAD OSCILLATOR ON THE REAL DECK
+
+def test_osc_deck_prints_no_swing_without_bias(tmp_path):
+    done = subprocess.run(["signoff", "sim", "signoff/errtank.toml", "osc", "--corner", "tt", "--at", "ibias=0",
+                           "--at", "band=0", "--at", "vtune=0.9", "--samples", "0", "--out", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=3600)
     printed = done.stdout + done.stderr
-    logs = list(tmp_path.glob("spec/tuning/*/post.log"))
+    logs = list(tmp_path.glob("spec/osc/*/post.log"))
     assert len(logs) == 1, printed
-    refused = logs[0].read_text()
-    assert refused.count("no frequency for band") == 10, refused
-    bench_lines = [line for line in printed.split("\n") if line.startswith("tuning ")]
+    assert "no swing" in logs[0].read_text(), logs[0].read_text()
+    bench_lines = [line for line in printed.split("\n") if line.startswith("osc ")]
     assert len(bench_lines) == 1, printed
-    assert not re.search(r"\b(f_b\d\w*|f_min_ghz|f_max_ghz|overlap_mhz)=", bench_lines[0]), printed
+    assert not re.search(r"\b(f_ghz|tank_vpp|out_vpp)=", bench_lines[0]), printed
 
 
 # OSCILLATION AND START-UP BENCHES
@@ -174,7 +216,8 @@ def test_osc_figures_of_a_known_record(tmp_path, capsys):
     write_wave(tmp_path / "osc.txt", time, vd=value, outp=0.9 + 0.8 * np.sign(value), outn=0.9 - 0.8 * np.sign(value),
                idd=2.5e-3 * flat, icore=2.0e-3 * flat, top=1.2 * flat, td=1.25 * flat, sw1=0.9 + 0.4 * side,
                sw2=0.9 - 0.4 * side, vdd=1.8 * flat, ibias=0.6 * flat, vtune=1.6 * flat, tp=0.7 + side, tn=0.7 - side,
-               gv1=-0.8 * side, gv2=0.8 * side, gp1=0.1 - 0.8 * side, gp2=0.1 + 0.8 * side)
+               ga1=-0.6 * side, gc1=0.54 - 0.6 * side, ga2=0.6 * side, gc2=0.54 + 0.6 * side,
+               gp1=0.1 - 0.8 * side, gp2=0.1 + 0.8 * side)
     measure.osc(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["f_ghz"] == pytest.approx(2.44, rel=1e-4)
@@ -186,15 +229,17 @@ def test_osc_figures_of_a_known_record(tmp_path, capsys):
     assert found["switch_vsd_v"] == pytest.approx(0.05, abs=1e-3)
     assert found["bank_node_min_v"] == pytest.approx(0.9 - 0.18, abs=0.01)
     assert found["bank_node_max_v"] == pytest.approx(0.9 + 0.18, abs=0.01)
-    # The varactor gate swings 0.36 V about 0 V under 1.8 V on the well.
-    assert found["varactor_oxide_max_v"] == pytest.approx(1.8 + 0.36, abs=0.01)
+    # Segment A's gate swings 0.27 V about 0 V, 1.6 V under VTUNE.
+    assert found["varactor_oxide_max_v"] == pytest.approx(1.6 + 0.27, abs=0.01)
+    assert found["varactor_oxide_pct"] == pytest.approx(100 * 1.87 / 1.95, abs=0.5)
 
 
 def test_osc_prints_nothing_for_a_dead_tank(tmp_path, capsys):
     time, value = sine(2.44e9, 0.01)
     flat = np.ones_like(time)
     columns = dict(vd=value, outp=flat, outn=flat, idd=flat, icore=flat, top=flat, td=flat, sw1=flat, sw2=flat,
-                   vdd=1.8 * flat, ibias=flat, vtune=flat, tp=flat, tn=flat, gv1=flat, gv2=flat, gp1=flat, gp2=flat)
+                   vdd=1.8 * flat, ibias=flat, vtune=flat, tp=flat, tn=flat, ga1=flat, gc1=flat, ga2=flat, gc2=flat,
+                   gp1=flat, gp2=flat)
     write_wave(tmp_path / "osc.txt", time, **columns)
     measure.osc(tmp_path)
     assert figures(capsys.readouterr().out) == {}
@@ -208,10 +253,18 @@ def test_startup_time_from_the_enable_edge(tmp_path, capsys):
     outputs = 0.9 + 0.9 * np.clip(3 * value, -1, 1)
     flat = np.ones_like(time)
     write_wave(tmp_path / "startup.txt", time, vd=value, outp=outputs, outn=1.8 - outputs,
-               en=np.where(time > edge, 1.8, 0.0), vdd=1.8 * flat, tg=0.6 * flat, icore=2e-3 * flat)
+               en=np.where(time > edge, 1.8, 0.0), vdd=1.8 * flat, tg=0.6 * flat, icore=2e-3 * flat,
+               gatep=0.9 + 0.5 * value, headp=1.8 * flat, middlep=0.9 * flat, footp=0 * flat,
+               gaten=0.9 - 0.5 * value, headn=1.8 * flat, middlen=0.9 * flat, footn=0 * flat,
+               vtune=0.9 * flat, ga1=0.3 * value, gc1=0.54 + 0.3 * value, ga2=-0.3 * value,
+               gc2=0.54 - 0.3 * value)
     measure.startup(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["tank_ns"] == pytest.approx(1e9 * math.log(10) / rate, abs=0.5)
     assert 0 < found["out_ns"] < found["tank_ns"]
     assert found["tail_gate_shift_mv"] == pytest.approx(0, abs=1e-6)
     assert found["icore_end_ma"] == pytest.approx(2.0, rel=1e-3)
+    # the buffer gate reaches 0.9 + 0.6 V, 0.3 V from its head at 1.8 V and 1.5 V above VSS
+    assert found["buffer_gate_max_v"] == pytest.approx(1.5, abs=0.01)
+    # segment C's gate, 0.54 - 0.36 V at its trough, against its well on VDD
+    assert found["varactor_oxide_pct"] == pytest.approx(100 * (1.8 - 0.18) / 1.95, abs=0.5)

@@ -157,7 +157,16 @@ def test_bench_without_a_sweep_exits_nonzero_and_prints_no_figure(tmp_path, monk
     assert "missing" in out.err
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def need_ngspice():
+    assert shutil.which("ngspice"), "ngspice is not on PATH: this test needs it and fails without it"
+
+
+def need_kit():
+    need_ngspice()
+    assert KIT_LIBRARY.is_file(), f"{KIT_LIBRARY} is missing: this test needs the sky130 kit and fails without it"
 
 
 def _run_bench(tmp_path, header):
@@ -169,8 +178,8 @@ def _run_bench(tmp_path, header):
                           capture_output=True, text=True, timeout=600)
 
 
-@needs_ngspice
 def test_bench_exits_nonzero_when_ngspice_fails(tmp_path):
+    need_ngspice()
     header = tmp_path / "header.spice"
     header.write_text("* broken corner\n.include /nonexistent/models.spice\n")
     proc = _run_bench(tmp_path, header)
@@ -179,11 +188,8 @@ def test_bench_exits_nonzero_when_ngspice_fails(tmp_path):
     assert "ngspice failed" in proc.stderr
 
 
-@needs_ngspice
-@pytest.mark.skipif(not (Path(os.environ.get("PDK_ROOT", "/nonexistent"))
-                         / "sky130A/libs.tech/combined/sky130.lib.spice").is_file(),
-                    reason="the sky130 kit is not under $PDK_ROOT")
 def test_bench_by_hand_at_tt(tmp_path):
+    need_kit()
     proc = _run_bench(tmp_path, None)
     assert proc.returncode == 0, proc.stderr
     assert "SIGNOFF_HEADER is not set" in proc.stderr

@@ -30,9 +30,11 @@ points track over the corners. Drives
 12 fF of clock pin and wire rail to rail} 960 -220 0 0 0.25 0.25 {}
 T {8 um, twice MN2} 960 300 0 0 0.25 0.25 {}
 T {DISABLE} 1320 -400 0 0 0.4 0.4 {}
-T {0.42 um each. With EN low they hold
-MIDDLE and OUT at VDD while the footers
-cut both stages, so no static current flows} 1320 -220 0 0 0.25 0.25 {}
+T {With EN low the header and footer cut the
+first stage and the keeper holds GATE, and
+through RF also MIDDLE, near VDD/2, so the
+tank's common-mode step at enable lands
+inside the rails. MU2 holds OUT at VDD} 1320 -220 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -300 0 0 {name=p2 lab=EN}
 C {iopin.sym} -380 -260 0 0 {name=p3 lab=IN}
@@ -49,7 +51,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MP1 L=0.15 W=24 nf=6 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 -130 0 0 {name=l6 lab=VDD}
+C {lab_pin.sym} 420 -130 0 0 {name=l6 lab=HEAD}
 C {lab_pin.sym} 380 -100 0 0 {name=l7 lab=GATE}
 C {lab_pin.sym} 420 -70 0 0 {name=l8 lab=MIDDLE}
 C {lab_pin.sym} 420 -100 0 0 {name=l9 lab=VDD}
@@ -93,14 +95,6 @@ C {lab_pin.sym} 920 220 0 0 {name=l26 lab=SECOND_FOOT}
 C {lab_pin.sym} 880 250 0 0 {name=l27 lab=EN}
 C {lab_pin.sym} 920 280 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 920 250 0 0 {name=l29 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1340 -100 0 0 {name=MU1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1360 -130 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} 1320 -100 0 0 {name=l31 lab=EN}
-C {lab_pin.sym} 1360 -70 0 0 {name=l32 lab=MIDDLE}
-C {lab_pin.sym} 1360 -100 0 0 {name=l33 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 -100 0 0 {name=MU2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,3 +103,47 @@ C {lab_pin.sym} 1540 -130 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 1500 -100 0 0 {name=l35 lab=EN}
 C {lab_pin.sym} 1540 -70 0 0 {name=l36 lab=OUT}
 C {lab_pin.sym} 1540 -100 0 0 {name=l37 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -260 0 0 {name=MH L=0.15 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 -230 0 0 {name=lMHd lab=HEAD}
+C {lab_pin.sym} 380 -260 0 0 {name=lMHg lab=ENB}
+C {lab_pin.sym} 420 -290 0 0 {name=lMHs lab=VDD}
+C {lab_pin.sym} 420 -260 0 0 {name=lMHb lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1340 -100 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1360 -70 0 0 {name=lMEPd lab=ENB}
+C {lab_pin.sym} 1320 -100 0 0 {name=lMEPg lab=EN}
+C {lab_pin.sym} 1360 -130 0 0 {name=lMEPs lab=VDD}
+C {lab_pin.sym} 1360 -100 0 0 {name=lMEPb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 100 0 0 {name=MEN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1360 70 0 0 {name=lMENd lab=ENB}
+C {lab_pin.sym} 1320 100 0 0 {name=lMENg lab=EN}
+C {lab_pin.sym} 1360 130 0 0 {name=lMENs lab=VSS}
+C {lab_pin.sym} 1360 100 0 0 {name=lMENb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MKP L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1720 -70 0 0 {name=lMKPd lab=GATE}
+C {lab_pin.sym} 1680 -100 0 0 {name=lMKPg lab=GATE}
+C {lab_pin.sym} 1720 -130 0 0 {name=lMKPs lab=VDD}
+C {lab_pin.sym} 1720 -100 0 0 {name=lMKPb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MKN L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1720 70 0 0 {name=lMKNd lab=GATE}
+C {lab_pin.sym} 1680 100 0 0 {name=lMKNg lab=GATE}
+C {lab_pin.sym} 1720 130 0 0 {name=lMKNs lab=VSS}
+C {lab_pin.sym} 1720 100 0 0 {name=lMKNb lab=VSS}
+T {48 um header, twice MP1} 460 -300 0 0 0.25 0.25 {}
+T {KEEPER} 1660 -400 0 0 0.4 0.4 {}
+T {0.42/8 um self-biased pair, under 1 uA:
+far weaker than RF's loop once enabled} 1660 -220 0 0 0.25 0.25 {}

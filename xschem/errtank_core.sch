@@ -6,14 +6,15 @@ S {}
 E {}
 T {PORTS} -400 -400 0 0 0.4 0.4 {}
 T {CROSS-COUPLED NFET PAIR} 0 -400 0 0 0.4 0.4 {}
-T {60 um each: gm about 10 mS at 1 mA at ss_hot,
-and a common mode low enough for the pfets} 0 -360 0 0 0.25 0.25 {}
+T {120 um each: low overdrive keeps the pair
+saturated at ff_hot, where the output
+conductance doubles, so the swing holds} 0 -360 0 0 0.25 0.25 {}
 T {AC-COUPLED PFET PAIR} 400 -400 0 0 0.4 0.4 {}
-T {60 um each, wells on TOP. TOP settles at
+T {120 um each, wells on TOP. TOP settles at
 VB plus Vsg of the pair, which leaves the tail
 its headroom at ss_cold} 400 -360 0 0 0.25 0.25 {}
 T {coupling MIM 18x18 um (0.66 pF),
-over 5x the pfet's gate capacitance} 400 180 0 0 0.25 0.25 {}
+about 3x the pfet's gate capacitance} 400 180 0 0 0.25 0.25 {}
 T {gate bias 65 squares of high-po (21 kOhm)
 from VB: corner about 10 MHz, loads the tank
 less than 1/50 of its own loss} 700 180 0 0 0.25 0.25 {}
@@ -22,7 +23,7 @@ C {iopin.sym} -380 -300 0 0 {name=p2 lab=TOP}
 C {iopin.sym} -380 -260 0 0 {name=p3 lab=TP}
 C {iopin.sym} -380 -220 0 0 {name=p4 lab=TN}
 C {iopin.sym} -380 -180 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 40 0 0 0 {name=MN1 L=0.15 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 40 0 0 0 {name=MN1 L=0.15 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +31,7 @@ C {lab_pin.sym} 60 -30 0 0 {name=l1 lab=TP}
 C {lab_pin.sym} 20 0 0 0 {name=l2 lab=TN}
 C {lab_pin.sym} 60 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 60 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MN2 L=0.15 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=MN2 L=0.15 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,7 +39,7 @@ C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=TN}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=TP}
 C {lab_pin.sym} 260 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=MP1 L=0.15 W=60 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 440 -200 0 0 {name=MP1 L=0.15 W=120 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -46,7 +47,7 @@ C {lab_pin.sym} 460 -170 0 0 {name=l9 lab=TP}
 C {lab_pin.sym} 420 -200 0 0 {name=l10 lab=GP1}
 C {lab_pin.sym} 460 -230 0 0 {name=l11 lab=TOP}
 C {lab_pin.sym} 460 -200 0 0 {name=l12 lab=TOP}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=MP2 L=0.15 W=60 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=MP2 L=0.15 W=120 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

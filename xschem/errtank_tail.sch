@@ -17,7 +17,7 @@ is charged before EN and the tail's gate charge,
 dumped on the filter when the EN switch closes,
 is returned through the diode before the bypass opens} 0 330 0 0 0.25 0.25 {}
 T {TAIL AND EN SWITCH} 500 -400 0 0 0.4 0.4 {}
-T {20 units of 80/1 um, 2.0 mA from 100 uA} 500 -360 0 0 0.25 0.25 {}
+T {24 units of 80/1 um, 2.4 mA from 100 uA} 500 -360 0 0 0.25 0.25 {}
 T {300 um switch: under 50 mV at 2 mA, ss_cold.
 In series so EN leaves the filter node alone} 500 -330 0 0 0.25 0.25 {}
 T {1.8 pF on TOP for the 2f0 ripple} 800 160 0 0 0.25 0.25 {}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 260 250 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 220 280 0 0 {name=l15 lab=HOLDB}
 C {lab_pin.sym} 260 310 0 0 {name=l16 lab=TG}
 C {lab_pin.sym} 260 280 0 0 {name=l17 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MT L=1 W=80 nf=8 mult=20 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=MT L=1 W=80 nf=8 mult=24 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,7 +95,9 @@ C {lab_pin.sym} 1060 30 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 1060 0 0 0 {name=l35 lab=VSS}
 T {BYPASS HOLD} 1000 160 0 0 0.4 0.4 {}
 T {300 kOhm and 1 pF: HOLD falls about 200 ns after EN,
-three time constants of the filter node on the diode} 1000 200 0 0 0.25 0.25 {}
+three time constants of the filter node on the diode.
+MED empties END within a few ns of EN falling, so the
+hold re-arms however short the EN-low time} 1000 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 320 0 0 {name=RD W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 290 0 0 {name=l36 lab=EN}
 C {lab_pin.sym} 1040 350 0 0 {name=l37 lab=END}
@@ -151,3 +153,11 @@ C {lab_pin.sym} 1760 410 0 0 {name=l61 lab=HOLDB}
 C {lab_pin.sym} 1720 440 0 0 {name=l62 lab=HOLD}
 C {lab_pin.sym} 1760 470 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1760 440 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 500 0 0 {name=MED L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1160 470 0 0 {name=l90 lab=END}
+C {lab_pin.sym} 1120 500 0 0 {name=l91 lab=ENB}
+C {lab_pin.sym} 1160 530 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 1160 500 0 0 {name=l93 lab=VSS}

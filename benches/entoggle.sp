@@ -1,0 +1,31 @@
+Errtank enable toggled while oscillating
+
+.include ../spice/errtank.spice
+.include fixture.spice
+.param band=0 vtune=0.9 ibias=100u tune_r=10k
+
+* EN rises at 5 ns, falls for 30 ns at 250 ns and for 120 ns at 600 ns.
+VENIN enin 0 pwl(0 0 5n 0 5.1n {vdd} 250n {vdd} 250.1n 0 280n 0 280.1n {vdd}
++ 600n {vdd} 600.1n 0 720n 0 720.1n {vdd})
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xvco.tp) v(xvco.tn) en vdd xvco.xtail.tg @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]
++ xvco.xbufp.gate xvco.xbufp.head xvco.xbufp.middle xvco.xbufp.first_foot
++ xvco.xbufn.gate xvco.xbufn.head xvco.xbufn.middle xvco.xbufn.first_foot
+tran 2p 1040n 0 5p
+let vd = v(xvco.tp) - v(xvco.tn)
+let tg = v(xvco.xtail.tg)
+let icore = @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]
+let gatep = v(xvco.xbufp.gate)
+let headp = v(xvco.xbufp.head)
+let middlep = v(xvco.xbufp.middle)
+let footp = v(xvco.xbufp.first_foot)
+let gaten = v(xvco.xbufn.gate)
+let headn = v(xvco.xbufn.head)
+let middlen = v(xvco.xbufn.middle)
+let footn = v(xvco.xbufn.first_foot)
+wrdata entoggle.txt vd en vdd tg icore gatep headp middlep footp gaten headn middlen footn
+.endc
+.end
