@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' scripts run as python3, so the project's own environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout sim tuning startup signoff test clean
+.PHONY: all venv netlist layout sim tuning startup signoff crossings test clean
 
 all: sim
 
@@ -50,6 +50,15 @@ startup: venv netlist
 
 signoff: venv netlist layout
 	signoff run $(CONFIG)
+
+# Transistors of one corner with passives of the other, outside CI: logs in build/crossings/.
+CROSSINGS := ss_cold_low ss_hot_low ff_cold_high ff_hot_low
+crossings: venv netlist
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in osc startup bufloop bandswitch entoggle; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 8 \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	done; done
 
 test: venv netlist
 	$(PYTHON) -m pytest -q tests

@@ -39,15 +39,8 @@ CWOUTN OUTN VSS 5f
 
 * MIM BOTTOM PLATES
 * The kit's MIM model leaves out the metal3 plate's capacitance to substrate: 12.4 aF/um2 and
-* 41 aF/um of edge from Magic's sky130 extraction rules, on each plate that is not on a rail.
-CBPCORE1 xcore.GP1 VSS 7f
-CBPCORE2 xcore.GP2 VSS 7f
-CBPVA1 xvar.GA1 VSS 6.2f
-CBPVC1 xvar.GC1 VSS 4.7f
-CBPVA2 xvar.GA2 VSS 6.2f
-CBPVC2 xvar.GC2 VSS 4.7f
-CBPBANK1 xbank.SW1 VSS 2.7f
-CBPBANK2 xbank.SW2 VSS 2.7f
+* 41 aF/um of edge from Magic's sky130 extraction rules, on each plate that is not on a rail, in the
+* blocks still simulated as schematics. The drawn blocks' extraction holds their own.
 CBPBUFP xbufp.GATE VSS 3.8f
 CBPBUFN xbufn.GATE VSS 3.8f
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out errtank_var.sch: two mirror halves of three varactor segments, wired, plus the bias ladder."""
+"""Types out errtank_var.sch: two mirror halves of two varactor segments, wired, plus the gate bias and the VTUNE filter."""
 from pathlib import Path
 
 GEOMETRY = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
@@ -26,7 +26,8 @@ NOTES = [
      "   stays above the gate's peak, so it never accumulates.\n"
      "C is 0.7 of A, which keeps the slope flattest over corners", 1400, -520, 0.25),
     ("GATE BIAS", 0, 300, 0.4),
-    ("14.4 kOhm from VDD, 125 uA: 0.3 VDD on BC, 1.8 pF across it", 0, 340, 0.25),
+    ("3.6 kOhm from VDD, 0.5 mA: 0.3 VDD on BC. BC moves segment C on both\n"
+     "sides at once, so its noise must stay under the gate resistors'", 0, 340, 0.25),
     ("VTUNE FILTER", 900, 300, 0.4),
     ("20 pF on chip: with the loop filter's 10 kOhm and 20 pF\n"
      "the pin's noise falls 3 dB more at 1 MHz", 900, 340, 0.25),
@@ -107,14 +108,14 @@ for side, (tank, origin) in enumerate((("TP", 0), ("TN", 1400)), start=1):
 # GATE BIAS
 x, top = 100, 420
 label(x, top, "VDD", 3, 0)
-resistor("R1", x, top + 30, 0.69, 21.4)
+resistor("R1", x, top + 30, 1.41, 10.9)
 label(x - 20, top + 30, "VSS", 2, 0)
 wire(x, top + 60, x, top + 120)
 wire(x, top + 90, x + 160, top + 90)
 label(x + 160, top + 90, "BC", 0, 0)
 mim("CDBC", x + 160, top + 120, 30)
 label(x + 160, top + 150, "VSS", 3, 0)
-resistor("R2", x, top + 150, 0.69, 9.2)
+resistor("R2", x, top + 150, 1.41, 4.7)
 label(x - 20, top + 150, "VSS", 2, 0)
 label(x, top + 180, "VSS", 3, 0)
 

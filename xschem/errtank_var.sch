@@ -17,7 +17,8 @@ C: gate at 0.3 VDD, well on VDD: the body effect and the
    stays above the gate's peak, so it never accumulates.
 C is 0.7 of A, which keeps the slope flattest over corners} 1400 -520 0 0 0.25 0.25 {}
 T {GATE BIAS} 0 300 0 0 0.4 0.4 {}
-T {14.4 kOhm from VDD, 125 uA: 0.3 VDD on BC, 1.8 pF across it} 0 340 0 0 0.25 0.25 {}
+T {3.6 kOhm from VDD, 0.5 mA: 0.3 VDD on BC. BC moves segment C on both
+sides at once, so its noise must stay under the gate resistors'} 0 340 0 0 0.25 0.25 {}
 T {VTUNE FILTER} 900 300 0 0 0.4 0.4 {}
 T {20 pF on chip: with the loop filter's 10 kOhm and 20 pF
 the pin's noise falls 3 dB more at 1 MHz} 900 340 0 0 0.25 0.25 {}
@@ -108,14 +109,14 @@ C {sky130_fd_pr/res_high_po.sym} 1780 -60 0 0 {name=RC2 W=1.41 L=10.85 model=res
 C {lab_pin.sym} 1780 -30 3 0 {name=l17 sig_type=std_logic lab=BC}
 C {lab_pin.sym} 1760 -60 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 420 3 0 {name=l19 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 100 450 0 0 {name=R1 W=0.69 L=21.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 450 0 0 {name=R1 W=1.41 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 80 450 2 0 {name=l20 sig_type=std_logic lab=VSS}
 N 100 480 100 540 {}
 N 100 510 260 510 {}
 C {lab_pin.sym} 260 510 0 0 {name=l21 sig_type=std_logic lab=BC}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 540 0 0 {name=CDBC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 570 3 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 570 0 0 {name=R2 W=0.69 L=9.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 570 0 0 {name=R2 W=1.41 L=4.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 80 570 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 600 3 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=CT model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X m=4}

@@ -1,0 +1,29 @@
+Errtank core differential admittance at 2.44 GHz
+
+* SUPPLIES
+VSUPPLY vdd 0 {vdd}
+VGROUND vss 0 0
+
+* CORE CURRENT
+* The resistor gives TOP a finite source impedance, as the tail transistor does.
+ICORE vdd top dc 2.3m
+RCORE vdd top 100k
+
+XDUT vdd top tp tn vss errtank_core
+
+* DIFFERENTIAL DRIVE THROUGH DC BLOCKING
+VDRIVEP drivep 0 dc 0 ac 0.5
+VDRIVEN driven 0 dc 0 ac 0.5 180
+CBLOCKP drivep tp 1u
+CBLOCKN driven tn 1u
+
+.control
+set num_threads=1
+save v(tp) v(tn) v(top) i(vdrivep) i(vdriven)
+ac lin 1 2.44e9 2.44e9
+let ydiff = (i(vdriven) - i(vdrivep)) / 2 / (v(tp) - v(tn))
+let neg_conductance_ms = -real(ydiff) * 1e3
+print neg_conductance_ms
+.endc
+
+.end

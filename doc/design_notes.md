@@ -78,3 +78,50 @@ peak-held VB that the benches had been reading at ss_hot, and the swing there fe
 0.85 Vpp (sign-off run, band 1, 1.6 V). The sink is now 60 kOhm and the replica 40 um wide: a lower
 current density puts VB higher under the common mode, and the swing at ss_hot is back near 1.0 Vpp
 with VB settling within about 100 ns.
+
+## Varactor oxide over its rating every cycle
+
+The first varactor held its gates at VSS through 5.2 kOhm with the well on VDD, so gate to well was
+VDD plus the gate's share of the tank swing: 2.61 V at ff_cold. With VTUNE on source and drain the
+well has to leave VDD. Three layouts of the C-V were tried on a large-signal varactor bench (one
+block a tune point, each driven by a 2.44 GHz sine of the corner's tank amplitude), scored by the
+steepest dC/dV over all corners against the span at ff_cold, where the C-V is flattest:
+
+- One lvt segment, gate at VSS, well on VTUNE: no accumulation and no body effect, but its step sits
+  at 0.2 to 0.9 V and is steep at the hot corners, so a 200 MHz span at ff_cold would need about
+  400 MHz/V at ff_hot.
+- An lvt segment with a second, standard-threshold segment whose well sat at 0.8 VDD (no
+  accumulation, its step moved up by the body effect): the peak slope fell by a fifth, but ss_cold
+  still peaked at 1.5 times the ff_cold average.
+- Three segments (the two above and a third with its gate at 0.3 VDD and its well at 0.9 VDD)
+  spread the C-V best, but the middle segment's gate, 0.53 V below VSS at ff_cold, sat 2.13 V from
+  its well at 1.58 V (startup bench, ff_cold, band 0, 0.2 V). A well at a fixed share of VDD can't
+  both keep the junction off at 1.62 V and 125 C and stay within 1.98 V of a swinging gate at 1.98 V.
+
+The varactor now has two lvt segments a side: A with its gate at VSS and its well on VTUNE, and C
+(0.7 of A) with its gate at 0.3 VDD and its well on VDD. Every gate stays within max(1.95 V, VDD) of
+its terminals (95% at ff_cold, osc bench), and the steepest 50 mV of either band is at most
+201 MHz/V, at ss_cold (tuning bench at each corner). Band 1 at ff_cold spans about 166 MHz, short
+of the 200 MHz that the plan asks for; more varactor would bring the slope past 250 MHz/V at ss_cold.
+A last reversal of a few MHz/V remains at ss_cold below 0.3 V, where segment A starts to accumulate.
+
+## Gate resistors set the FM noise, and the Q with them
+
+At 5 kOhm per gate the gate network's FM term was -115.0 dBc/Hz at ff_hot and -115.4 at ss_hot
+(tuning bench, .noise at 1 MHz, bounded by the largest segment's term), against -118. The term
+scales with R, while the varactor's Q at 2.44 GHz scales with R too: 9.5 at 0.2 V and 40 at 1.6 V
+at ss_hot with 5 kOhm, 5.3 and 25 with 2.5 kOhm (a small-signal AC bench of the block alone). The
+spiral's Q of 4 to 6 sets the tank loss, so the gates now sit on 2.5 kOhm.
+
+## Least swing at ff_hot
+
+With the pairs at 60 um the least swing of all corners was 0.857 Vpp at ff, 125 C, 1.62 V, res and
+cap high, where the pairs' output conductance doubles. Pairs of 120 um at lower overdrive and a
+2.4 mA tail give 1.19 Vpp there with the tank wiring's resistance (osc bench, ff_hot, band 1,
+1.6 V).
+
+## Coverage moved with the varactor
+
+Each varactor change moved the whole tuning range: the two-segment block at first tuned 2.19 to
+2.48 GHz at ff_hot, 8 MHz short of 2.4835 GHz, while ff_cold reached 2.369 GHz (tuning bench). The
+fixed MIM went from 17.3 to 17.0 um to share the margin between the two ends.
