@@ -4,9 +4,10 @@ Errtank enable toggled while oscillating
 .include fixture.spice
 .param band=0 vtune=0.9 ibias=100u tune_r=10k
 
-* EN rises at 5 ns, falls for 30 ns at 250 ns and for 120 ns at 600 ns.
-VENIN enin 0 pwl(0 0 5n 0 5.1n {vdd} 250n {vdd} 250.1n 0 280n 0 280.1n {vdd}
-+ 600n {vdd} 600.1n 0 720n 0 720.1n {vdd})
+* EN rises at 5 ns, falls for 30 ns at 100 ns and for 120 ns at 560 ns. Each return is read once
+* the 200 ns bypass hold has ended.
+VENIN enin 0 pwl(0 0 5n 0 5.1n {vdd} 100n {vdd} 100.1n 0 130n 0 130.1n {vdd}
++ 560n {vdd} 560.1n 0 680n 0 680.1n {vdd})
 
 .control
 set wr_singlescale
@@ -14,7 +15,7 @@ set wr_vecnames
 save v(xvco.tp) v(xvco.tn) en vdd xvco.xtail.tg @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]
 + xvco.xbufp.gate xvco.xbufp.head xvco.xbufp.middle xvco.xbufp.first_foot
 + xvco.xbufn.gate xvco.xbufn.head xvco.xbufn.middle xvco.xbufn.first_foot
-tran 2p 1040n 0 5p
+tran 5p 1000n 0 5p
 let vd = v(xvco.tp) - v(xvco.tn)
 let tg = v(xvco.xtail.tg)
 let icore = @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]

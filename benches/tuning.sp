@@ -10,15 +10,16 @@ set wr_singlescale
 set wr_vecnames
 
 * RAMP
-* VTUNE holds at 0.2 V for 100 ns, rises to 1.6 V over 280 ns (50 mV in 10 ns, about 24 cycles)
-* and holds for 40 ns. The pin is driven directly: the loop filter's 10 kOhm would lag the ramp.
+* VTUNE holds at 0.2 V for 50 ns, rises to 1.6 V over 140 ns (50 mV in 5 ns, about 12 cycles)
+* and holds for 25 ns. The pin is driven directly: the loop filter's 10 kOhm would lag the ramp,
+* while the varactor gates (2.5 kOhm, under 1 pF) follow it within 2 ns.
 save v(xvco.tp) v(xvco.tn) vtune
 foreach band 0 1
   alterparam band=$band
   alterparam tune_r=1m
   reset
-  alter @vtunesrc[pwl] = [ 0 0.2 100n 0.2 380n 1.6 420n 1.6 ]
-  tran 2p 420n 0 2p
+  alter @vtunesrc[pwl] = [ 0 0.2 50n 0.2 190n 1.6 215n 1.6 ]
+  tran 4p 215n 0 4p
   let vd = v(xvco.tp) - v(xvco.tn)
   wrdata tuning_b{$band}.txt vd vtune
   destroy all

@@ -161,9 +161,9 @@ def _folder():
     return Path(folder)
 
 
-RAMP = (100e-9, 380e-9)        # VTUNE ramp of the tuning bench, 0.2 to 1.6 V
-HOLD_LOW = (80e-9, 100e-9)     # windows at the held ends
-HOLD_HIGH = (395e-9, 420e-9)
+RAMP = (50e-9, 190e-9)         # VTUNE ramp of the tuning bench, 0.2 to 1.6 V
+HOLD_LOW = (38e-9, 50e-9)      # windows at the held ends
+HOLD_HIGH = (200e-9, 215e-9)
 TUNE_LOW, TUNE_HIGH, TUNE_STEP = 0.2, 1.6, 0.05
 NOISE_TUNES = (0.2, 0.55, 0.9, 1.25, 1.6)
 OFFSET_HZ = 1e6

@@ -103,12 +103,12 @@ NODES = measure.NOISE_NODES
 
 
 def ramp(time):
-    return np.interp(time, [0, 100e-9, 380e-9, 420e-9], [0.2, 0.2, 1.6, 1.6])
+    return np.interp(time, [0, 50e-9, 190e-9, 215e-9], [0.2, 0.2, 1.6, 1.6])
 
 
 def write_tuning(folder, curves, amplitude=0.6, density=5e-9, step=4e-12):
     """Ramp records whose frequency follows each band's curve through the five tune points."""
-    time = np.arange(0, 420e-9, step)
+    time = np.arange(0, 215e-9, step)
     for band, curve in curves.items():
         frequency = np.interp(ramp(time), TUNES, curve)
         phase = 2 * math.pi * np.concatenate([[0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)])
@@ -169,7 +169,7 @@ def test_gap_between_bands_is_a_negative_overlap(tmp_path, capsys):
 
 def test_dead_band_prints_no_band_edge(tmp_path, capsys):
     write_tuning(tmp_path, {0: HIGH, 1: LOW})
-    time = np.arange(0, 420e-9, 4e-12)
+    time = np.arange(0, 215e-9, 4e-12)
     write_wave(tmp_path / "tuning_b1.txt", time, vd=0.05 * np.sin(2 * math.pi * 2.44e9 * time), vtune=ramp(time))
     measure.tuning(tmp_path)
     found = figures(capsys.readouterr().out)
