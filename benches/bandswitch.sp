@@ -13,7 +13,7 @@ set wr_vecnames
 save v(xvco.tp) v(xvco.tn) xvco.xbank.sw1 xvco.xbank.sw2 band
 let high = supply
 alter @vbandin[pwl] = [ 0 $&high 150n $&high 150.2n 0 300n 0 300.2n $&high 450n $&high ]
-tran 2p 450n 0 4p
+tran 5p 450n 0 5p
 let vd = v(xvco.tp) - v(xvco.tn)
 let sw1 = v(xvco.xbank.sw1)
 let sw2 = v(xvco.xbank.sw2)

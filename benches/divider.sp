@@ -33,7 +33,7 @@ IKICK xvco.tp xvco.tn dc 0 trrandom(2 10p 0 1.3u 0)
 set wr_singlescale
 set wr_vecnames
 save outp outn qp qn vdd
-tran 2p 90n 0 4p
+tran 5p 90n 0 5p
 wrdata divider.txt outp outn qp qn vdd
 .endc
 .end

@@ -3,7 +3,7 @@ Errtank start-up from the EN edge
 .include ../spice/errtank.spice
 .include fixture.spice
 .param band=0 vtune=0.9 ibias=100u tune_r=10k
-.param tstop=300n tmax=2p
+.param tstop=300n tmax=5p
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 
