@@ -2,7 +2,7 @@ Errtank enable toggled while oscillating
 
 .include ../spice/errtank.spice
 .include fixture.spice
-.param band=0 vtune=0.9 ibias=100u tune_r=10k
+.param band=0 vtune=1.6 ibias=100u tune_r=10k
 
 * EN rises at 5 ns, falls for 30 ns at 100 ns and for 120 ns at 560 ns. Each return is read once
 * the 200 ns bypass hold has ended.
@@ -15,6 +15,7 @@ set wr_vecnames
 save v(xvco.tp) v(xvco.tn) en vdd xvco.xtail.tg @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]
 + xvco.xbufp.gate xvco.xbufp.head xvco.xbufp.middle xvco.xbufp.first_foot
 + xvco.xbufn.gate xvco.xbufn.head xvco.xbufn.middle xvco.xbufn.first_foot
++ vtune xvco.xvar.ga1 xvco.xvar.gc1 xvco.xvar.ga2 xvco.xvar.gc2
 tran 5p 1000n 0 5p
 let vd = v(xvco.tp) - v(xvco.tn)
 let tg = v(xvco.xtail.tg)
@@ -27,6 +28,10 @@ let gaten = v(xvco.xbufn.gate)
 let headn = v(xvco.xbufn.head)
 let middlen = v(xvco.xbufn.middle)
 let footn = v(xvco.xbufn.first_foot)
-wrdata entoggle.txt vd en vdd tg icore gatep headp middlep footp gaten headn middlen footn
+let ga1 = v(xvco.xvar.ga1)
+let gc1 = v(xvco.xvar.gc1)
+let ga2 = v(xvco.xvar.ga2)
+let gc2 = v(xvco.xvar.gc2)
+wrdata entoggle.txt vd en vdd tg icore gatep headp middlep footp gaten headn middlen footn vtune ga1 gc1 ga2 gc2
 .endc
 .end

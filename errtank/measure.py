@@ -380,7 +380,8 @@ def startup(folder):
 def entoggle(folder):
     """Tail bias and core current after short EN-low pulses, against the level before the first EN."""
     wave = read_wave(folder / "entoggle.txt", ["vd", "en", "vdd", "tg", "icore",
-                                               *[node + side for side in "pn" for node in BUFFER_NODES]])
+                                               *[node + side for side in "pn" for node in BUFFER_NODES],
+                                               *VARACTOR_NODES])
     time = wave["time"]
     supply = float(np.median(wave["vdd"]))
     rises = rising_crossings(time, wave["en"], supply / 2)
@@ -404,6 +405,7 @@ def entoggle(folder):
     after = time >= rises[0]
     _say("buffer_gate_max_v", buffer_gate_stress(wave, after))
     _say("buffer_gate_pct", 100 * buffer_gate_stress(wave, after) / rating)
+    _say("varactor_oxide_pct", 100 * varactor_stress(wave, after) / rating)
 
 
 def bandswitch(folder):

@@ -1,6 +1,6 @@
 # SEGMENTS, from the axis outward: name, device, total width, fingers, MIM side, gate bias, well
 set segments {
-    {A sky130_fd_pr__pfet_01v8_lvt 108 12 16.7 VSS VTUNE}
+    {A sky130_fd_pr__pfet_01v8_lvt 108 12 12.0 VSS VTUNE}
     {C sky130_fd_pr__pfet_01v8_lvt 75.6 12 13.9 BC VDD}
 }
 set var_l 0.5

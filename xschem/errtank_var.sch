@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {INVERSION-MODE LVT PFET VARACTORS, TWO SEGMENTS A SIDE} 0 -560 0 0 0.4 0.4 {}
-T {Source and drain on VTUNE; each gate AC-coupled to the tank by a MIM
-of about 2.6 um2 per um of width, so it swings about 0.6 of the tank and
-VTUNE plus the gate excursion stays under max(1.95 V, VDD) at ff_cold.
+T {Source and drain on VTUNE; each gate AC-coupled to the tank by a MIM, so
+it swings about half of the tank. A's MIM is the smaller (1.3 um2 per um of
+width against C's 2.6): at VTUNE 1.6 V its gate's low peak sets the oxide
+margin, which must hold at enable too.
 2.5 kOhm of high-po holds each gate. Its noise is the gate network's FM
 term; the Q it leaves, 4 to 25 from depletion to inversion, costs the
 tank little next to the spiral's Q of 4 to 6} 0 -520 0 0 0.25 0.25 {}
@@ -32,7 +33,7 @@ C {lab_pin.sym} -40 -300 0 0 {name=l1 sig_type=std_logic lab=TP}
 N -40 -300 640 -300 {}
 C {lab_pin.sym} -40 60 0 0 {name=l2 sig_type=std_logic lab=VTUNE}
 N -40 60 640 60 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -220 0 0 {name=CA1 model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -220 0 0 {name=CA1 model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 N 60 -250 60 -300 {}
 N 60 -190 60 -120 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -120 0 0 {name=MA1 L=0.5 W=108 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -72,7 +73,7 @@ C {lab_pin.sym} 1360 -300 0 0 {name=l10 sig_type=std_logic lab=TN}
 N 1360 -300 2040 -300 {}
 C {lab_pin.sym} 1360 60 0 0 {name=l11 sig_type=std_logic lab=VTUNE}
 N 1360 60 2040 60 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -220 0 0 {name=CA2 model=cap_mim_m3_1 W=16.7 L=16.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -220 0 0 {name=CA2 model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 N 1460 -250 1460 -300 {}
 N 1460 -190 1460 -120 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -120 0 0 {name=MA2 L=0.5 W=108 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X

@@ -120,8 +120,25 @@ cap high, where the pairs' output conductance doubles. Pairs of 120 um at lower 
 2.4 mA tail give 1.19 Vpp there with the tank wiring's resistance (osc bench, ff_hot, band 1,
 1.6 V).
 
-## Coverage moved with the varactor
+## Coverage moved with the varactor, then with the extraction
 
 Each varactor change moved the whole tuning range: the two-segment block at first tuned 2.19 to
 2.48 GHz at ff_hot, 8 MHz short of 2.4835 GHz, while ff_cold reached 2.369 GHz (tuning bench). The
-fixed MIM went from 17.3 to 17.0 um to share the margin between the two ends.
+drawn core, varactor and bank then added about 0.23 pF a side: the tt frequency at band 0, 0.9 V
+fell from 2.498 to 2.335 GHz on the extracted blocks (osc bench). The fixed MIM went from 17.0 um
+to 13.5 um a side to bring the range back.
+
+## The C bias node set the gate network's noise
+
+With the gates on 2.5 kOhm the FM term fell by only 0.7 dB: segment C's bias node, from a
+14.4 kOhm divider, moves both halves at once and its 8.6 nV/rtHz at ss_hot outweighed the gate
+resistors (tuning bench, .noise at 1 MHz). The divider is now 3.6 kOhm (0.5 mA), and the gate
+network's term is -119.3 dBc/Hz at ss_hot and -119.0 at ff_hot (tuning bench, extracted).
+
+## Varactor oxide at enable
+
+The tank's amplitude overshoots for about 100 ns after enable at ss_cold, while the replica bias
+settles: 2.71 Vpp at 20 ns against 2.26 Vpp steady (startup bench, ss_cold, band 0, 1.6 V). Segment
+A's gate then dips 0.38 V below VSS with VTUNE at 1.6 V, 102% of the 1.95 V rating, although the
+steady state holds 98%. Segment A's MIM went from 16.7 to 13.5 um, which lowers its share of the
+swing, and the fixed MIM took back the capacitance.
