@@ -90,10 +90,10 @@ it and its state now. Figures are from the schematic and name their run; "sign-o
    * - R10
      - Sign-off run time.
      - budget
-     - Transients of 80 ns (tuning and osc, from 40 ns) and 150 ns (startup) at 2 ps steps, starting
-       with VTUNE and the bias at their operating point.
-     - Met: icore_ma 1.93 to 1.98 mA against 2.0 mA at all four corners, tail_vsd_v at least 0.32 V and
-       switch_vsd_v at most 0.08 V at ss_cold, top_v 1.15 to 1.23 V (sign-off run).0
+     - Transients of 80 ns (osc, from 40 ns), a 215 ns VTUNE ramp a band (tuning), 300 ns
+       (startup), 450 ns (band change) and 1 us (EN toggle), starting with VTUNE and the bias at
+       their operating point.
+     - @R10@
    * - S1
      - The phase-noise model counts only tank Q and the core and tail current noise. At ss_hot with
        VTUNE mid-transition, the varactor bias resistors and the VTUNE source add FM noise through a
@@ -195,3 +195,173 @@ The reviewer found these held up: the pfet pair is saturated at DC at every corn
 bank nodes stay between 0.30 and 1.66 V at ff_cold with a 1.80 V peak at the EN edge; each band
 tunes at least 11% with at least 150 MHz overlap; the tail's noise at 1 MHz is 26 to 31 pA/rtHz by
 .noise, inside 50; the buffer loop's closed-loop damping at ss_cold is about 0.88.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on the built schematic with simulations at the corners, the crossings
+and the mode changes (F-numbers), and the changed plan once more by hand (V-numbers). The fixes
+changed the varactor, the core's size and current, the bank's switch logic and size, the tail's
+hold and the buffer's disable. Figures come from ``signoff run signoff/errtank.toml`` on commit
+@RUN@ ("sign-off run", every row on the extracted core, varactor and bank) unless a line names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state now
+   * - F1
+     - A 30 or 120 ns EN-low pulse skipped the bypass hold: -24 mV on the filter node and 24 to 31%
+       more core current for microseconds.
+     - serious
+     - An nfet empties the hold's delay node while EN is low, so the 200 ns hold re-arms for any
+       EN-low time.
+     - entoggle bench, rows tail_bias_after_toggle and core_current_after_toggle_low/high.
+       @F1@
+   * - F2
+     - Varactor gate to well 2.61 V at ff_cold, over 2 V at every corner.
+     - serious
+     - Two lvt segments with source and drain on VTUNE; A with its well on VTUNE and its gate at
+       VSS, C with its well on VDD and its gate at 0.3 VDD (design notes).
+     - Rows varactor_oxide (osc) and varactor_oxide_enable (startup), as a share of
+       max(1.95 V, VDD). @F2@
+   * - F3
+     - Phase noise estimate -106.6 dBc/Hz at ss_hot with a 471 MHz/V slope; the gate resistors' and
+       the VTUNE source's FM terms dominate.
+     - serious
+     - Slope spread over two staggered segments, 2.5 kOhm gate resistors, a 0.5 mA bias divider
+       for segment C, 20 pF on VTUNE.
+     - tuning bench: rows tuning_slope, fm_noise_vtune, fm_noise_gates. @F3@ The phase-noise row
+       waits for the model (signoff/pending).
+   * - F4
+     - Stage-1 gate of the buffer at 2.44 V 3 ns after EN at ff_cold.
+     - serious
+     - A 48 um header on stage 1 and a 0.42/8 um keeper that holds GATE near VDD/2 while EN is low;
+       the pull-up on MIDDLE is gone.
+     - Rows buffer_gate_enable (startup) and buffer_gate_reenable (entoggle). @F4@
+   * - F5
+     - BAND 1 to 0 while running pulled the switch nodes to -0.68 V at ff_cold.
+     - minor
+     - The switch's gate is NAND(BANDB, BANDB delayed 25 ns): it opens only after the bias has
+       lifted the nodes towards VDD/2.
+     - bandswitch bench, row bank_node_band_change (at least -0.3 V). @F5@
+   * - F6
+     - Least swing 0.857 Vpp at ff, 125 C, 1.62 V, res and cap high; 0.764 Vpp with wiring.
+     - serious
+     - ff_hot is the fifth corner; pairs widened to 120 um at 2.4 mA; the top level carries the tank
+       wiring as kit met4 resistors and the MIM bottom plates.
+     - Rows tank_swing_wired (at least 1.1 Vpp) and every row at ff_hot. @F6@
+   * - F7
+     - Pair oxide 1.952 V at ss, -40 C, 1.62 V, res and cap low.
+     - minor
+     - Wider pairs run at lower overdrive.
+     - Row pair_oxide as a share of max(1.95 V, VDD); the crossing is in doc/crossings.md. @F7@
+   * - F8
+     - dfxtp_1 as a toggle does not divide by two at the slow corners.
+     - serious at product level
+     - None inside the specification, which names that load; the README states where it divides.
+     - divider bench, stretch row divider_toggle (printed, gates nothing). @F8@
+   * - F9
+     - Records and tests: the ss_hot varactor figure, the R10 line, skipped tests, a ten-transient
+       dead-oscillator test.
+     - minor
+     - The pending list no longer holds the varactor oxide; R10's state now gives the run time;
+       tests that need ngspice or the kit fail without them; the dead-oscillator test runs the osc
+       bench once.
+     - tests/test_measure.py, tests/test_spiral.py. Met.
+   * - V1
+     - With the well on VDD no gate bias meets the oxide rule at ff_cold.
+     - serious
+     - Wells on VTUNE (segment A) and on VDD with the gate at 0.3 VDD (segment C).
+     - As F2.
+   * - V2
+     - Phase-noise sub-budgets did not add up.
+     - serious
+     - FM terms together at most -116 dBc/Hz; white terms wait for the model.
+     - tuning bench prints fm_total_dbc_hz. @V2@
+   * - V3
+     - ff_hot becomes the worst phase-noise corner at 0.857 Vpp.
+     - serious
+     - As F6.
+     - As F6.
+   * - V4
+     - Coverage under the slope cap; band 1 at ff_cold short of 200 MHz.
+     - serious
+     - Two staggered segments; the fixed MIM cut to 13.2 um a side after extraction.
+     - Rows cover_low, cover_high, band_overlap, band1_span_ff_cold. @V4@
+   * - V5
+     - The bench's 10 kOhm and 20 pF source alone gives -115.7 dBc/Hz at 250 MHz/V; the tuning bench
+       read the slope every 0.35 V.
+     - serious
+     - 20 pF on VTUNE on chip (the pin's capacitance in the README); the tuning bench reads the
+       slope on a ramp, every 50 mV, and the FM terms from .noise at five tune points.
+     - As F3.
+   * - V6
+     - The tail filter needs 200 to 300 ns to charge, and a -24 mV kick needs 60 to 75 ns of hold.
+     - minor
+     - IBIAS at least 1 us before EN (README); the hold re-arms on every EN rise (F1) and lasts
+       about 200 ns.
+     - As F1.
+
+Review of the changed plan
+--------------------------
+
+The changes above were reviewed by a reviewer with no part in them, from the specification, the
+limits, the plan, the first cut's review and a summary of the changes, with transistor-level runs
+of its own on the schematic netlists (no extraction, no wiring estimates). Its netlist was read
+while segment A's MIM was still 16.7 um and the fixed MIM 17.0 um, and the summary it was given
+still named 5 kOhm gate resistors and a 14.4 kOhm divider, which had already changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state now
+   * - D1
+     - On the schematic the bands sit 7 to 8% high: band 1 at 1.6 V is 2.421 GHz at ss_cold and
+       2.528 GHz at ff_cold, against at most 2.400 GHz.
+     - serious
+     - None in the circuit: the fixed MIM is sized for the extracted core, varactor and bank, which
+       add about 0.23 pF a side. The schematic's coverage rows are expected to miss, and the
+       README shows both.
+     - Rows cover_low and cover_high on the extraction. @D1@
+   * - D2
+     - Segment A's gate to source and drain at VTUNE 1.6 V: 1.952 V at ss_cold steady, 2.003 V on
+       re-enable after a 30 ns EN-low pulse, 1.983 V at the ss, -40 C, res and cap low crossing.
+       The tank overshoots for about 100 ns after enable while the replica bias settles.
+     - serious
+     - Segment A's MIM went from 16.7 to 12 um, which lowers its share of the swing; the EN-toggle
+       bench moved to VTUNE 1.6 V and prints the varactor oxide.
+     - Rows varactor_oxide, varactor_oxide_enable and varactor_oxide_reenable; the crossing in
+       doc/crossings.md. @D2@
+   * - D3
+     - Peak slope 259 MHz/V at ss_cold and 257 at ff_hot, and the VTUNE FM term at -120.0 dBc/Hz
+       at ff_hot, in the reviewer's schematic netlist.
+     - minor
+     - None beyond the above: on the extraction the fixed capacitance dilutes the varactor, and
+       the smaller MIM on segment A lowers its share.
+     - Rows tuning_slope and fm_noise_vtune on the extraction. @D3@
+   * - D4
+     - The varactor's Q at 2.44 GHz is 4 to 25, against the plan's 40; the change summary named
+       stale resistor values.
+     - minor
+     - None: 2.5 kOhm gate resistors keep the gate network's FM term under -118 dBc/Hz, and Q
+       scales with the resistor. The varactor adds about 6.5% to the tank loss at ss_hot.
+     - Row varactor_q of errtank_var, listed in signoff/pending.
+
+The reviewer found these held up: the swing is at least 1.43 Vpp (ff_hot, band 1, 1.6 V) with the
+core current at 2.32 to 2.38 mA; start-up takes 2 to 8.5 ns after every enable and re-enable; the
+bank switch opens 25.5 ns after BAND falls and the switch nodes stay above -0.034 V; the hold
+re-arms after 30 and 120 ns EN-low pulses, leaving the filter node within 0.4 mV; the buffer's
+stage-1 gate stays within 1.63 V of every terminal at ff_cold enable and re-enable. It did not run
+the white phase-noise terms, mismatch, the divider, the buffer loop or the IBIAS and VDD-ramp
+cases.

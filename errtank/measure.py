@@ -148,6 +148,14 @@ def varactor_stress(wave, inside):
     return worst
 
 
+def say_enable_stress(wave, after, supply):
+    """Buffer gate and varactor stress over a window, as shares of max(1.95 V, VDD)."""
+    rating = max(OXIDE_RATING_V, supply)
+    _say("buffer_gate_max_v", buffer_gate_stress(wave, after))
+    _say("buffer_gate_pct", 100 * buffer_gate_stress(wave, after) / rating)
+    _say("varactor_oxide_pct", 100 * varactor_stress(wave, after) / rating)
+
+
 # BENCHES
 
 def _say(name, value, digits=6):
@@ -370,11 +378,7 @@ def startup(folder):
     _say("icore_end_ma", 1e3 * wave["icore"][end].mean())
 
     # Oxide from the EN edge on
-    rating = max(OXIDE_RATING_V, supply)
-    after = time >= edges[0]
-    _say("buffer_gate_max_v", buffer_gate_stress(wave, after))
-    _say("buffer_gate_pct", 100 * buffer_gate_stress(wave, after) / rating)
-    _say("varactor_oxide_pct", 100 * varactor_stress(wave, after) / rating)
+    say_enable_stress(wave, time >= edges[0], supply)
 
 
 def entoggle(folder):
@@ -401,11 +405,7 @@ def entoggle(folder):
     _say("tail_gate_shift_mv", max(shifts, key=abs))
     _say("icore_min_ma", min(currents))
     _say("icore_max_ma", max(currents))
-    rating = max(OXIDE_RATING_V, supply)
-    after = time >= rises[0]
-    _say("buffer_gate_max_v", buffer_gate_stress(wave, after))
-    _say("buffer_gate_pct", 100 * buffer_gate_stress(wave, after) / rating)
-    _say("varactor_oxide_pct", 100 * varactor_stress(wave, after) / rating)
+    say_enable_stress(wave, time >= rises[0], supply)
 
 
 def bandswitch(folder):
