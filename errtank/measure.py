@@ -391,10 +391,13 @@ def entoggle(folder):
     rises = rising_crossings(time, wave["en"], supply / 2)
     if len(rises) != 3:
         raise MeasureError(f"EN rises {len(rises)} times, expected three")
+    falls = rising_crossings(time, -wave["en"], -supply / 2)
     before = wave["tg"][time < rises[0]][-1]
     shifts, currents = [], []
-    for rise, following in zip(rises[1:], [*rises[2:], None]):
-        stop = (following - 40e-9) if following is not None else time[-1]
+    # each return to EN high is read over the 20 ns before the next fall, or the record's end
+    for rise in rises[1:]:
+        later = falls[falls > rise]
+        stop = (later[0] - 20e-9) if len(later) else time[-1]
         window = (time > stop - 20e-9) & (time <= stop)
         shifts.append(1e3 * (wave["tg"][window].mean() - before))
         currents.append(1e3 * wave["icore"][window].mean())

@@ -1,5 +1,5 @@
 # TANK SIZES
-set cf_side 14.1
+set cf_side 13.8
 set cs_side 9.5
 set sw_finger_w 5
 set sw_fingers 18

@@ -1,7 +1,7 @@
 # SEGMENTS, from the axis outward: name, device, total width, fingers, MIM side, gate bias, well
 set segments {
     {A sky130_fd_pr__pfet_01v8_lvt 108 12 12.0 VSS VTUNE}
-    {C sky130_fd_pr__pfet_01v8_lvt 75.6 12 13.9 BC VDD}
+    {C sky130_fd_pr__pfet_01v8_lvt 75.6 12 15.5 BC VDD}
 }
 set var_l 0.5
 set gate_res_w 1.41

@@ -6,7 +6,7 @@ S {}
 E {}
 T {PORTS} -400 -400 0 0 0.4 0.4 {}
 T {FIXED TANK CAPACITANCE} 0 -400 0 0 0.4 0.4 {}
-T {14.1x14.1 um MIM a side (0.4 pF),
+T {13.8x13.8 um MIM a side (0.38 pF),
 always in: centres both bands near 2.44 GHz} 0 -360 0 0 0.25 0.25 {}
 T {SWITCHED BAND CAPACITANCE} 400 -400 0 0 0.4 0.4 {}
 T {9.5x9.5 um MIM a side: a step of
@@ -27,10 +27,10 @@ C {iopin.sym} -380 -300 0 0 {name=p2 lab=BAND}
 C {iopin.sym} -380 -260 0 0 {name=p3 lab=TP}
 C {iopin.sym} -380 -220 0 0 {name=p4 lab=TN}
 C {iopin.sym} -380 -180 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -200 0 0 {name=CF1 model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -200 0 0 {name=CF1 model=cap_mim_m3_1 W=13.8 L=13.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 -230 0 0 {name=l1 lab=TP}
 C {lab_pin.sym} 40 -170 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -200 0 0 {name=CF2 model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -200 0 0 {name=CF2 model=cap_mim_m3_1 W=13.8 L=13.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 -230 0 0 {name=l3 lab=TN}
 C {lab_pin.sym} 160 -170 0 0 {name=l4 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 0 0 {name=CS1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}

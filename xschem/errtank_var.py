@@ -8,7 +8,7 @@ GEOMETRY = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf 
 
 # SEGMENTS: model, width, fingers, MIM side, gate bias, well
 SEGMENTS = [("A", "pfet_01v8_lvt", 108, 12, 12.0, "VSS", "VTUNE"),
-            ("C", "pfet_01v8_lvt", 75.6, 12, 13.9, "BC", "VDD")]
+            ("C", "pfet_01v8_lvt", 75.6, 12, 15.5, "BC", "VDD")]
 LENGTH = 0.5
 GATE_R_L = 10.85
 
@@ -16,7 +16,7 @@ NOTES = [
     ("INVERSION-MODE LVT PFET VARACTORS, TWO SEGMENTS A SIDE", 0, -560, 0.4),
     ("Source and drain on VTUNE; each gate AC-coupled to the tank by a MIM, so\n"
      "it swings about half of the tank. A's MIM is the smaller (1.3 um2 per um of\n"
-     "width against C's 2.6): at VTUNE 1.6 V its gate's low peak sets the oxide\n"
+     "width against C's 3.2): at VTUNE 1.6 V its gate's low peak sets the oxide\n"
      "margin, which must hold at enable too.\n"
      "2.5 kOhm of high-po holds each gate. Its noise is the gate network's FM\n"
      "term; the Q it leaves, 4 to 25 from depletion to inversion, costs the\n"

@@ -7,7 +7,7 @@ E {}
 T {INVERSION-MODE LVT PFET VARACTORS, TWO SEGMENTS A SIDE} 0 -560 0 0 0.4 0.4 {}
 T {Source and drain on VTUNE; each gate AC-coupled to the tank by a MIM, so
 it swings about half of the tank. A's MIM is the smaller (1.3 um2 per um of
-width against C's 2.6): at VTUNE 1.6 V its gate's low peak sets the oxide
+width against C's 3.2): at VTUNE 1.6 V its gate's low peak sets the oxide
 margin, which must hold at enable too.
 2.5 kOhm of high-po holds each gate. Its noise is the gate network's FM
 term; the Q it leaves, 4 to 25 from depletion to inversion, costs the
@@ -51,7 +51,7 @@ N 20 -120 20 -90 {}
 C {sky130_fd_pr/res_high_po.sym} 20 -60 0 0 {name=RA1 W=1.41 L=10.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 -30 3 0 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 -60 2 0 {name=l5 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -220 0 0 {name=CC1 model=cap_mim_m3_1 W=13.9 L=13.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -220 0 0 {name=CC1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 N 420 -250 420 -300 {}
 N 420 -190 420 -120 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -120 0 0 {name=MC1 L=0.5 W=75.6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -91,7 +91,7 @@ N 1420 -120 1420 -90 {}
 C {sky130_fd_pr/res_high_po.sym} 1420 -60 0 0 {name=RA2 W=1.41 L=10.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1420 -30 3 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 -60 2 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -220 0 0 {name=CC2 model=cap_mim_m3_1 W=13.9 L=13.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -220 0 0 {name=CC2 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 N 1820 -250 1820 -300 {}
 N 1820 -190 1820 -120 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1840 -120 0 0 {name=MC2 L=0.5 W=75.6 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X

@@ -126,7 +126,8 @@ Each varactor change moved the whole tuning range: the two-segment block at firs
 2.48 GHz at ff_hot, 8 MHz short of 2.4835 GHz, while ff_cold reached 2.369 GHz (tuning bench). The
 drawn core, varactor and bank then added about 0.23 pF a side: the tt frequency at band 0, 0.9 V
 fell from 2.498 to 2.335 GHz on the extracted blocks (osc bench). The fixed MIM went from 17.0 um
-to 13.5 um a side to bring the range back.
+to 13.8 um a side to bring the range back, with about 10 MHz left at each end (ff_cold at 2.400 GHz
+and ff_hot at 2.4835 GHz).
 
 ## The C bias node set the gate network's noise
 
@@ -140,5 +141,6 @@ network's term is -119.3 dBc/Hz at ss_hot and -119.0 at ff_hot (tuning bench, ex
 The tank's amplitude overshoots for about 100 ns after enable at ss_cold, while the replica bias
 settles: 2.71 Vpp at 20 ns against 2.26 Vpp steady (startup bench, ss_cold, band 0, 1.6 V). Segment
 A's gate then dips 0.38 V below VSS with VTUNE at 1.6 V, 102% of the 1.95 V rating, although the
-steady state holds 98%. Segment A's MIM went from 16.7 to 13.5 um, which lowers its share of the
-swing, and the fixed MIM took back the capacitance.
+steady state holds 98%. Segment A's MIM went from 16.7 to 13.5 um, which left 100.4% at the same
+point, and then to 12 um. Its share of the span went with it, so segment C's MIM went from 13.9 to
+15.5 um, and the fixed MIM took back the rest of the capacitance.
