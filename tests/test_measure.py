@@ -268,3 +268,25 @@ def test_startup_time_from_the_enable_edge(tmp_path, capsys):
     assert found["buffer_gate_max_v"] == pytest.approx(1.5, abs=0.01)
     # segment C's gate, 0.54 - 0.36 V at its trough, against its well on VDD
     assert found["varactor_oxide_pct"] == pytest.approx(100 * (1.8 - 0.18) / 1.95, abs=0.5)
+
+
+def test_entoggle_reads_each_return_before_the_next_fall(tmp_path, capsys):
+    time = np.arange(0, 1000e-9, 0.5e-9)
+    pulses = ((time > 100e-9) & (time < 130e-9)) | ((time > 560e-9) & (time < 680e-9))
+    high = (time > 5e-9) & ~pulses
+    flat = np.ones_like(time)
+    # the filter node sags during each EN-low pulse and is back before each read
+    tg = 0.6 - 0.02 * pulses
+    icore = 2.4e-3 * high
+    value = 0.5 * np.sin(2 * math.pi * 2.44e9 * time) * high
+    columns = dict(vd=value, en=1.8 * high, vdd=1.8 * flat, tg=tg, icore=icore)
+    for side in "pn":
+        columns.update({f"gate{side}": 0.9 * flat, f"head{side}": 1.8 * flat, f"middle{side}": 0.9 * flat,
+                        f"foot{side}": 0 * flat})
+    columns.update(vtune=1.6 * flat, ga1=-0.3 * flat, gc1=0.5 * flat, ga2=-0.3 * flat, gc2=0.5 * flat)
+    write_wave(tmp_path / "entoggle.txt", time, **columns)
+    measure.entoggle(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["tail_gate_shift_mv"] == pytest.approx(0, abs=1e-6)
+    assert found["icore_min_ma"] == pytest.approx(2.4, rel=1e-6)
+    assert found["varactor_oxide_pct"] == pytest.approx(100 * 1.9 / 1.95, abs=0.1)
