@@ -137,10 +137,30 @@ def test_frequency_outside_the_sweep_fails():
         spiral.q_l_at(t_network([1e9, 2e9]), 2.44e9)
 
 
+def _same_case(made, committed):
+    """Same words, numbers equal to 1e-9: Z to S goes through LAPACK, whose kernel (picked per CPU)
+    moves the last digits."""
+    ours, theirs = made.split(), committed.split()
+    if len(ours) != len(theirs):
+        return False
+    for mine, other in zip(ours, theirs):
+        try:
+            if not math.isclose(float(mine), float(other), rel_tol=1e-9, abs_tol=1e-15):
+                return False
+        except ValueError:
+            if mine != other:
+                return False
+    return True
+
+
 def test_committed_cases_match_their_generator(tmp_path):
     cases.main(tmp_path)
     for made in tmp_path.iterdir():
-        assert made.read_bytes() == (CASES / made.name).read_bytes(), made.name
+        committed = CASES / made.name
+        if made.suffix == ".s2p":
+            assert _same_case(made.read_text(), committed.read_text()), made.name
+        else:
+            assert made.read_bytes() == committed.read_bytes(), made.name
 
 
 # BENCH
