@@ -93,7 +93,7 @@ it and its state now. Figures are from the schematic and name their run; "sign-o
      - Transients of 80 ns (osc, from 40 ns), a 215 ns VTUNE ramp a band (tuning), 300 ns
        (startup), 450 ns (band change) and 1 us (EN toggle), starting with VTUNE and the bias at
        their operating point.
-     - @R10@
+     - Not met: ``.ci/run`` took 66 minutes on 8 cores on a clean clone (commit a6d0d67), against the 30-minute aim; the EN-toggle, tuning and divider benches on extracted netlists take most of it.
    * - S1
      - The phase-noise model counts only tank Q and the core and tail current noise. At ss_hot with
        VTUNE mid-transition, the varactor bias resistors and the VTUNE source add FM noise through a
@@ -203,7 +203,7 @@ The first cut was reviewed on the built schematic with simulations at the corner
 and the mode changes (F-numbers), and the changed plan once more by hand (V-numbers). The fixes
 changed the varactor, the core's size and current, the bank's switch logic and size, the tail's
 hold and the buffer's disable. Figures come from ``signoff run signoff/errtank.toml`` on commit
-@RUN@ ("sign-off run", every row on the extracted core, varactor and bank) unless a line names
+a6d0d67 ("sign-off run", every row on the extracted core, varactor and bank) unless a line names
 another run.
 
 .. list-table::
@@ -222,50 +222,50 @@ another run.
      - An nfet empties the hold's delay node while EN is low, so the 200 ns hold re-arms for any
        EN-low time.
      - entoggle bench, rows tail_bias_after_toggle and core_current_after_toggle_low/high.
-       @F1@
+       Met: the filter node is within 0.69 mV of its level before EN and the core current 2.33 to 2.40 mA after both pulses, at every corner (sign-off run).
    * - F2
      - Varactor gate to well 2.61 V at ff_cold, over 2 V at every corner.
      - serious
      - Two lvt segments with source and drain on VTUNE; A with its well on VTUNE and its gate at
        VSS, C with its well on VDD and its gate at 0.3 VDD (design notes).
      - Rows varactor_oxide (osc) and varactor_oxide_enable (startup), as a share of
-       max(1.95 V, VDD). @F2@
+       max(1.95 V, VDD). Met: at most 95.0% steady, 98.3% from enable and through the EN-low pulses, all at ss_cold, band 0, 1.6 V (sign-off run).
    * - F3
      - Phase noise estimate -106.6 dBc/Hz at ss_hot with a 471 MHz/V slope; the gate resistors' and
        the VTUNE source's FM terms dominate.
      - serious
      - Slope spread over two staggered segments, 2.5 kOhm gate resistors, a 0.5 mA bias divider
        for segment C, 20 pF on VTUNE.
-     - tuning bench: rows tuning_slope, fm_noise_vtune, fm_noise_gates. @F3@ The phase-noise row
+     - tuning bench: rows tuning_slope, fm_noise_vtune, fm_noise_gates. Met: steepest 50 mV 202 MHz/V (ff_hot), VTUNE term -123.0 dBc/Hz, gate network -119.0 dBc/Hz (ff_hot, sign-off run). The phase-noise row
        waits for the model (signoff/pending).
    * - F4
      - Stage-1 gate of the buffer at 2.44 V 3 ns after EN at ff_cold.
      - serious
      - A 48 um header on stage 1 and a 0.42/8 um keeper that holds GATE near VDD/2 while EN is low;
        the pull-up on MIDDLE is gone.
-     - Rows buffer_gate_enable (startup) and buffer_gate_reenable (entoggle). @F4@
+     - Rows buffer_gate_enable (startup) and buffer_gate_reenable (entoggle). Met: at most 82% of max(1.95 V, VDD) at enable and re-enable (ff_cold, sign-off run).
    * - F5
      - BAND 1 to 0 while running pulled the switch nodes to -0.68 V at ff_cold.
      - minor
      - The switch's gate is NAND(BANDB, BANDB delayed 25 ns): it opens only after the bias has
        lifted the nodes towards VDD/2.
-     - bandswitch bench, row bank_node_band_change (at least -0.3 V). @F5@
+     - bandswitch bench, row bank_node_band_change (at least -0.3 V). Met: at least -0.028 V at every corner (sign-off run) and -0.032 V at the crossings.
    * - F6
      - Least swing 0.857 Vpp at ff, 125 C, 1.62 V, res and cap high; 0.764 Vpp with wiring.
      - serious
      - ff_hot is the fifth corner; pairs widened to 120 um at 2.4 mA; the top level carries the tank
        wiring as kit met4 resistors and the MIM bottom plates.
-     - Rows tank_swing_wired (at least 1.1 Vpp) and every row at ff_hot. @F6@
+     - Rows tank_swing_wired (at least 1.1 Vpp) and every row at ff_hot. Met: 1.28 Vpp at ff_hot, band 1, 1.6 V (sign-off run).
    * - F7
      - Pair oxide 1.952 V at ss, -40 C, 1.62 V, res and cap low.
      - minor
      - Wider pairs run at lower overdrive.
-     - Row pair_oxide as a share of max(1.95 V, VDD); the crossing is in doc/crossings.md. @F7@
+     - Row pair_oxide as a share of max(1.95 V, VDD); the crossing is in doc/crossings.md. Met: 86% at ss_cold (sign-off run) and 93.5% (1.82 V) at the crossing.
    * - F8
      - dfxtp_1 as a toggle does not divide by two at the slow corners.
      - serious at product level
      - None inside the specification, which names that load; the README states where it divides.
-     - divider bench, stretch row divider_toggle (printed, gates nothing). @F8@
+     - divider bench, stretch row divider_toggle (printed, gates nothing). Printed: divides at tt, ff_cold and ff_hot, not at ss_hot or ss_cold (sign-off run); listed in signoff/pending.
    * - F9
      - Records and tests: the ss_hot varactor figure, the R10 line, skipped tests, a ten-transient
        dead-oscillator test.
@@ -283,7 +283,7 @@ another run.
      - Phase-noise sub-budgets did not add up.
      - serious
      - FM terms together at most -116 dBc/Hz; white terms wait for the model.
-     - tuning bench prints fm_total_dbc_hz. @V2@
+     - tuning bench prints fm_total_dbc_hz. Met: at most -117.6 dBc/Hz (ff_hot, sign-off run).
    * - V3
      - ff_hot becomes the worst phase-noise corner at 0.857 Vpp.
      - serious
@@ -293,7 +293,7 @@ another run.
      - Coverage under the slope cap; band 1 at ff_cold short of 200 MHz.
      - serious
      - Two staggered segments; the fixed MIM cut to 13.2 um a side after extraction.
-     - Rows cover_low, cover_high, band_overlap, band1_span_ff_cold. @V4@
+     - Rows cover_low, cover_high, band_overlap, band1_span_ff_cold. cover_low 2.390 GHz at ff_cold and cover_high 2.499 GHz at ff_hot, met; band 1 spans 139 MHz at ff_cold against 200, listed in signoff/pending after three recorded attempts (design notes).
    * - V5
      - The bench's 10 kOhm and 20 pF source alone gives -115.7 dBc/Hz at 250 MHz/V; the tuning bench
        read the slope every 0.35 V.
@@ -333,7 +333,7 @@ still named 5 kOhm gate resistors and a 14.4 kOhm divider, which had already cha
      - None in the circuit: the fixed MIM is sized for the extracted core, varactor and bank, which
        add about 0.23 pF a side. The schematic's coverage rows are expected to miss, and the
        README shows both.
-     - Rows cover_low and cover_high on the extraction. @D1@
+     - Rows cover_low and cover_high on the extraction. Met on the extraction: 2.390 GHz at ff_cold (sign-off run); the schematic gives 2.555 GHz, as the README shows.
    * - D2
      - Segment A's gate to source and drain at VTUNE 1.6 V: 1.952 V at ss_cold steady, 2.003 V on
        re-enable after a 30 ns EN-low pulse, 1.983 V at the ss, -40 C, res and cap low crossing.
@@ -342,14 +342,14 @@ still named 5 kOhm gate resistors and a 14.4 kOhm divider, which had already cha
      - Segment A's MIM went from 16.7 to 12 um, which lowers its share of the swing; the EN-toggle
        bench moved to VTUNE 1.6 V and prints the varactor oxide.
      - Rows varactor_oxide, varactor_oxide_enable and varactor_oxide_reenable; the crossing in
-       doc/crossings.md. @D2@
+       doc/crossings.md. Met: 95.0% steady, 98.3% at enable and through the EN-low pulses (ss_cold, sign-off run), 96.1% at the ss_cold_low crossing at enable.
    * - D3
      - Peak slope 259 MHz/V at ss_cold and 257 at ff_hot, and the VTUNE FM term at -120.0 dBc/Hz
        at ff_hot, in the reviewer's schematic netlist.
      - minor
      - None beyond the above: on the extraction the fixed capacitance dilutes the varactor, and
        the smaller MIM on segment A lowers its share.
-     - Rows tuning_slope and fm_noise_vtune on the extraction. @D3@
+     - Rows tuning_slope and fm_noise_vtune on the extraction. Met: 202 MHz/V and -123.0 dBc/Hz at ff_hot (sign-off run).
    * - D4
      - The varactor's Q at 2.44 GHz is 4 to 25, against the plan's 40; the change summary named
        stale resistor values.

@@ -30,7 +30,99 @@ drawn, and the phase-noise model is not built, so its rows are open (see `signof
       errtank_buf -> OUTP                        errtank_buf -> OUTN
 ```
 
-@RESULTS@
+## Results
+
+Every row holds at five corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, res and cap high), ss_cold
+(1.62 V, -40 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low) and the project's own
+ff_hot (1.62 V, 125 C, res and cap high), where the tank swings least. The extracted figures come
+from the sign-off run of `.ci/run` on commit a6d0d67, on a clean clone with an empty HOME, with
+the core, varactor and bank extracted (Magic, capacitance only) and the tank wiring between blocks
+and the spiral estimated. The schematic figures come from `signoff sim signoff/errtank.toml BENCH
+--schematic --samples 0` on the same commit. The fixed bank MIM is sized for the extracted blocks,
+which add about 0.23 pF a side, so the schematic tunes about 7% higher and misses cover_low; only
+the extracted figures are signed off. Each cell gives the worst value over corners, bands and the
+two tune ends, and where it fell. The last line of the run is SIGNOFF OPEN: what failed (the two model rows and band 1's span) is on the pending list, and the planted varactor fault was caught.
+
+| row | limit | schematic | extracted (where) | state |
+|---|---|---|---|---|
+| lowest frequency of both bands | at most 2.400 GHz | 2.555 GHz | 2.390 GHz (ff_cold) | met |
+| highest frequency of both bands | at least 2.4835 GHz | 2.736 GHz | 2.499 GHz (ff_hot) | met |
+| band overlap | at least 15 MHz | 33 MHz | 35 MHz (ff_hot) | met |
+| differential tank swing | at least 0.8 Vpp | 1.43 Vpp | 1.28 Vpp (ff_hot, band 1, 1.6 V) | met |
+| whole VCO at typical | at least 0.8 Vpp | 2.14 Vpp | 2.06 Vpp (tt, band 1, 1.6 V) | met |
+| EN to 90% of tank swing | at most 100 ns | see note | 14.3 ns (ss_cold, band 1, 1.6 V) | met |
+| buffer output swing | at least 1.2 Vpp | 1.72 Vpp | 1.71 Vpp (ff_hot, band 1, 1.6 V) | met |
+| buffer swing, 8 mismatch samples | at least 1.2 Vpp | not run | 1.96 Vpp (tt, band 0, 1.6 V) | met |
+| buffer loop phase margin | at least 45 deg | 78 deg (ss_cold_low crossing) | 79.9 deg (ss_cold) | met |
+| EN to 1.2 Vpp on both outputs | at most 100 ns | see note | 14.0 ns (ss_cold, band 1, 1.6 V) | met |
+| supply current | at most 8 mA | 3.66 mA | 3.61 mA (tt, band 0, 0.2 V) | met |
+| phase noise at 1 MHz | at most -108 dBc/Hz | | model not built | open |
+| model against transistors | at most 1% | | model not built | open |
+| core current (stretch) | at most 2.5 mA | 2.38 mA | 2.38 mA (ff_cold) | met |
+| core current, own | 2.16 to 2.64 mA, design 2.4 mA | 2.32 to 2.38 mA | 2.33 to 2.38 mA | met |
+| tank swing with wiring, own | at least 1.1 Vpp | 1.43 Vpp | 1.28 Vpp (ff_hot, band 1, 1.6 V) | met |
+| tank swing, 8 mismatch samples, own | at least 1.1 Vpp | not run | 2.10 Vpp (tt, band 0, 1.6 V) | met |
+| start-up, 8 mismatch samples, own | at most 100 ns | not run | 3.7 ns (tt, band 0, 0.2 V) | met |
+| off bank nodes, lowest, own | at least 0 V | 0.25 V | 0.33 V (ss_cold, band 0) | met |
+| off bank nodes, highest, own | at most 100% of max(1.95 V, VDD) | 70% | 66% (ff_cold, band 0) | met |
+| bank nodes while BAND changes, own | at least -0.3 V | -0.032 V (crossings) | -0.028 V (ss_hot) | met |
+| core pair oxide, own | at most 100% | 89% | 86% (ss_cold, band 0, 0.2 V) | met |
+| varactor oxide, steady, own | at most 100% | 95% | 95% (ss_cold, band 0, 1.6 V) | met |
+| varactor oxide from enable, own | at most 100% | see note | 98.3% (ss_cold, band 0, 1.6 V) | met |
+| varactor oxide through EN-low pulses, own | at most 100% | not run | 98.3% (ss_cold) | met |
+| buffer gate from enable, own | at most 100% | see note | 82% (ff_cold, band 0, 0.2 V) | met |
+| buffer gate through EN-low pulses, own | at most 100% | not run | 82% (ff_cold) | met |
+| tail filter node after enable, own | within 2 mV | see note | -0.86 mV (ff_cold) | met |
+| tail filter node after 30 and 120 ns EN-low, own | within 2 mV | not run | -0.69 mV (ff_cold) | met |
+| core current after EN-low pulses, own | 2.07 to 2.53 mA | not run | 2.33 to 2.40 mA | met |
+| varactor C at 1.6 V over 0.2 V, own | at least 1.6 | not run | 1.88 (ff_hot) | met |
+| steepest 50 mV of tuning, own | at most 250 MHz/V | 245 MHz/V | 202 MHz/V (ff_hot) | met |
+| band 1 span at ff_cold, own | at least 200 MHz | 178 MHz | 139 MHz | missed |
+| FM noise from VTUNE at 1 MHz, own | at most -121 dBc/Hz | -121.1 | -123.0 (ff_hot) | met |
+| FM noise from the gate network, own | at most -118 dBc/Hz | -117.4 | -119.0 (ff_hot) | met |
+| divider toggles, own (stretch) | 1 | not run | 0 at ss_hot and ss_cold | printed |
+
+The schematic start-up runs were made under load, and two of the twenty (ff_hot, band 1, 0.2 V)
+timed out, so that column is left out; the crossings (`doc/crossings.md`) give schematic start-up
+figures of 3.1 to 7.1 ns. The FM terms together are -117.6 dBc/Hz at worst (ff_hot), inside the
+plan's -116 dBc/Hz. The spiral model's Q at 2.44 GHz is printed by the spiral bench at each corner.
+
+The three drawn blocks pass their own sign-off (Magic and KLayout DRC, LVS, extraction, one row each
+at the five corners), except the varactor's Q row:
+
+| block | row | limit | schematic | extracted (worst) | area | verdict |
+|---|---|---|---|---|---|---|
+| errtank_core | differential negative conductance at 2.44 GHz | at least 7.4 mS | 7.86 mS | 7.86 mS (ff_hot) | 5520 um2 | SIGNOFF PASS, planted missing contact caught by LVS |
+| errtank_var | Q at 2.44 GHz, VTUNE 0.2 and 1.6 V | at least 40 | 3.4 to 25 | 5.0 (ff_cold, 0.2 V) to 31.6 | 21459 um2 | SIGNOFF OPEN (Q listed) |
+| errtank_bank | switched-in Q at 2.44 GHz | at least 40 | not run | 44.7 (ff_hot) | 3736 um2 | SIGNOFF PASS |
+
+Block figures are from the same CI run (`signoff run signoff/CELL.toml`); the varactor's schematic
+range is from its first sign-off on the earlier gate-resistor sizing.
+
+![Tuning curves at the five corners, extracted](doc/tuning.png)
+
+![Large-signal C-V of the extracted varactor block](doc/varactor_cv.png)
+
+`doc/tuning.png` is written by `doc/plot_tuning.py` from the run's tuning curves, and
+`doc/varactor_cv.png` by `doc/plot_cv.py` from `signoff sim signoff/errtank.toml varcv --corner C
+--at amp=A` at each corner's tank amplitude. The layouts below are drawn by `doc/plot_layout.py` from
+the GDS that `signoff extract` writes.
+
+| errtank_core | errtank_var | errtank_bank |
+|---|---|---|
+| ![core](doc/errtank_core.png) | ![varactor](doc/errtank_var.png) | ![bank](doc/errtank_bank.png) |
+
+The specification's flip-flop load, a sky130_fd_sc_hd__dfxtp_1 wired as a toggle on each output,
+divides by two at tt, ff_cold and ff_hot at both band edges, but not at ss_hot (it divides by 3 to 4)
+or ss_cold (it does not toggle) (divider bench, same run). Its clock-to-Q is close to the period
+there, so a product that divides these outputs needs a faster first divider than the one named.
+
+Still open, and listed in `signoff/pending`: band 1 spans 139 MHz at ff_cold against the plan's
+200 MHz; the varactor's Q is under the plan's 40; the 0.2 to 0.55 V step carries less than 10% of a
+band's span at the hot and cold corners, and at ss_cold the curve turns back by a few MHz/V below
+0.3 V, where segment A starts to accumulate; the phase-noise model, its rows and its fault, and the
+drawn spiral.
+
 
 ## Design
 
@@ -101,7 +193,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
   benches at `CORNER` (default tt).
 - `make crossings` runs the benches at the corner crossings, outside CI (`doc/crossings.md`).
 
-@CITIME@
+`.ci/run` on a clean clone with an empty HOME took 66 minutes on 8 cores (commit a6d0d67, with other simulations sharing the machine), over the 30-minute aim: the EN-toggle bench (1 us), the tuning ramps and the divider bench on extracted netlists take most of it. Longer sweeps are make targets (`make crossings`).
 
 | folder | contents |
 |---|---|

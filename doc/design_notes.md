@@ -99,11 +99,13 @@ steepest dC/dV over all corners against the span at ff_cold, where the C-V is fl
   both keep the junction off at 1.62 V and 125 C and stay within 1.98 V of a swinging gate at 1.98 V.
 
 The varactor now has two lvt segments a side: A with its gate at VSS and its well on VTUNE, and C
-(0.7 of A) with its gate at 0.3 VDD and its well on VDD. Every gate stays within max(1.95 V, VDD) of
-its terminals (95% at ff_cold, osc bench), and the steepest 50 mV of either band is at most
-201 MHz/V, at ss_cold (tuning bench at each corner). Band 1 at ff_cold spans about 166 MHz, short
-of the 200 MHz that the plan asks for; more varactor would bring the slope past 250 MHz/V at ss_cold.
-A last reversal of a few MHz/V remains at ss_cold below 0.3 V, where segment A starts to accumulate.
+with its gate at 0.3 VDD and its well on VDD. Every gate stays within max(1.95 V, VDD) of its
+terminals (at most 95% steady and 98.3% from enable, at ss_cold), and the steepest 50 mV of either
+band is at most 202 MHz/V, at ff_hot (sign-off run on a6d0d67, extracted). Band 1 at ff_cold spans
+139 MHz, short of the 200 MHz that the plan asks for; a larger MIM on segment A gave 167 MHz but
+overstressed its oxide at enable (below), and a wider varactor brings the gate network's FM term
+past -118 dBc/Hz at ff_hot. Below 0.3 V at ss_cold the curve still turns back by about 13 MHz/V,
+where segment A starts to accumulate.
 
 ## Gate resistors set the FM noise, and the Q with them
 
@@ -117,8 +119,8 @@ spiral's Q of 4 to 6 sets the tank loss, so the gates now sit on 2.5 kOhm.
 
 With the pairs at 60 um the least swing of all corners was 0.857 Vpp at ff, 125 C, 1.62 V, res and
 cap high, where the pairs' output conductance doubles. Pairs of 120 um at lower overdrive and a
-2.4 mA tail give 1.19 Vpp there with the tank wiring's resistance (osc bench, ff_hot, band 1,
-1.6 V).
+2.4 mA tail give 1.28 Vpp there with the tank wiring's resistance (sign-off run on a6d0d67, ff_hot,
+band 1, 1.6 V, extracted).
 
 ## Coverage moved with the varactor, then with the extraction
 
