@@ -105,7 +105,9 @@ range is from its first sign-off on the earlier gate-resistor sizing.
 
 `doc/tuning.png` is written by `doc/plot_tuning.py` from the run's tuning curves, and
 `doc/varactor_cv.png` by `doc/plot_cv.py` from `signoff sim signoff/errtank.toml varcv --corner C
---at amp=A` at each corner's tank amplitude. The layouts below are drawn by `doc/plot_layout.py` from
+--at amp=A` on commit a6d0d67 (extracted varactor) at each corner's tank amplitude a side. The C-V is
+flattest at ff_cold (199 fF/V at its steepest) and steepest at ff_hot (281 fF/V), where segment A's
+step falls early. The layouts below are drawn by `doc/plot_layout.py` from
 the GDS that `signoff extract` writes.
 
 | errtank_core | errtank_var | errtank_bank |
