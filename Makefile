@@ -56,7 +56,7 @@ CROSSINGS := ss_cold_low ss_hot_low ff_cold_high ff_hot_low
 crossings: venv netlist
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in osc startup bufloop bandswitch entoggle; do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 8 \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --schematic --samples 0 -j 8 \
 	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
 	done; done
 

@@ -173,6 +173,7 @@ RAMP = (50e-9, 190e-9)         # VTUNE ramp of the tuning bench, 0.2 to 1.6 V
 HOLD_LOW = (38e-9, 50e-9)      # windows at the held ends
 HOLD_HIGH = (200e-9, 215e-9)
 TUNE_LOW, TUNE_HIGH, TUNE_STEP = 0.2, 1.6, 0.05
+TUNE_GRID = np.round(np.arange(TUNE_LOW, TUNE_HIGH + TUNE_STEP / 2, TUNE_STEP), 3)  # ramp bins and C-V points
 NOISE_TUNES = (0.2, 0.55, 0.9, 1.25, 1.6)
 OFFSET_HZ = 1e6
 SEGMENT_GATES = {"A": ("xvco.xvar.ga1", "xvco.xvar.ga2"), "C": ("xvco.xvar.gc1", "xvco.xvar.gc2")}
@@ -194,7 +195,7 @@ def ramp_curve(time, vd, vtune):
     held = (time >= HOLD_LOW[0]) & (time <= HOLD_LOW[1])
     if held.sum() < MIN_ROWS or np.ptp(vd[held]) < FLOOR_VPP:
         raise NotOscillating("no settled swing before the ramp")
-    bounds = np.round(np.arange(TUNE_LOW, TUNE_HIGH + TUNE_STEP / 2, TUNE_STEP), 3)
+    bounds = TUNE_GRID
     ramp = (time >= RAMP[0]) & (time <= RAMP[1])
     times = np.interp(bounds, vtune[ramp], time[ramp])
     tunes = [TUNE_LOW] + list((bounds[:-1] + bounds[1:]) / 2) + [TUNE_HIGH]
@@ -335,15 +336,13 @@ def osc(folder):
     def held(name):
         return wave[name][inside]
 
-    varactor = [np.abs(held(gate + side) - held(terminal)) for side in "12"
-                for gate, terminals in (("ga", ["vtune"]), ("gc", ["vtune", "vdd"])) for terminal in terminals]
     pair = [np.abs(held(gate) - held(terminal)) for gate, drain in (("gp1", "tp"), ("gp2", "tn"))
             for terminal in (drain, "top")]
     pair += [np.abs(held("tn")), np.abs(held("tp")), np.abs(held("tp") - held("tn"))]
     rating = max(OXIDE_RATING_V, supply)
-    _say("varactor_oxide_max_v", max(trace.max() for trace in varactor))
+    _say("varactor_oxide_max_v", varactor_stress(wave, inside))
     _say("pair_oxide_max_v", max(trace.max() for trace in pair))
-    _say("varactor_oxide_pct", 100 * max(trace.max() for trace in varactor) / rating)
+    _say("varactor_oxide_pct", 100 * varactor_stress(wave, inside) / rating)
     _say("pair_oxide_pct", 100 * max(trace.max() for trace in pair) / rating)
     _say("bank_node_max_pct", 100 * switch_nodes.max() / rating)
 
@@ -448,13 +447,10 @@ def divider(folder):
     _say("divides", int(all(verdicts)))
 
 
-CV_TUNES = np.round(np.arange(TUNE_LOW, TUNE_HIGH + TUNE_STEP / 2, TUNE_STEP), 3)
-
-
 def varcv(folder, carrier=2.44e9):
     """Large-signal capacitance a side of the varactor block at each tune point, from the
     fundamental of the current that a sine drive pushes into TP."""
-    names = [f"i(vsense{index})" for index in range(len(CV_TUNES))]
+    names = [f"i(vsense{index})" for index in range(len(TUNE_GRID))]
     wave = read_wave(folder / "varcv.txt", ["drivep", *names])
     time = wave["time"]
     grid = np.linspace(time[0], time[0] + 5 / carrier, 5 * 64, endpoint=False)
@@ -464,7 +460,7 @@ def varcv(folder, carrier=2.44e9):
     amplitude = (drive.max() - drive.min()) / 2
     omega = 2 * np.pi * carrier
     capacitance = []
-    for tune, name in zip(CV_TUNES, names):
+    for tune, name in zip(TUNE_GRID, names):
         current = np.interp(grid, time, wave[name])
         charging = 2 * np.mean(current * np.cos(omega * grid))
         capacitance.append(charging / (omega * amplitude))

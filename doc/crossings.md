@@ -3,7 +3,9 @@
 The crossings put the transistors of one corner with the resistors and capacitors of the other, at
 the supply and temperature that stress each block most. They run outside CI, on the schematic, with
 the configuration `benches/crossings.toml` and `make crossings`. The figures below are from
-`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` on commit a6d0d67, osc at both
+`signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` on commit a6d0d67, when the
+configuration held its own copy of the rows; it now includes `signoff/errtank.toml` and runs with
+`--schematic` (bufloop at ss_cold_low gives the same 78.0 deg). osc ran at both
 bands and both tune ends, startup at band 0 and VTUNE 1.6 V (the varactor's worst oxide point),
 bufloop, and bandswitch at band 1 and VTUNE 0.9 V. Every row of the configuration was met.
 

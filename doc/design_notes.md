@@ -146,3 +146,17 @@ A's gate then dips 0.38 V below VSS with VTUNE at 1.6 V, 102% of the 1.95 V rati
 steady state holds 98%. Segment A's MIM went from 16.7 to 13.5 um, which left 100.4% at the same
 point, and then to 12 um. Its share of the span went with it, so segment C's MIM went from 13.9 to
 15.5 um, and the fixed MIM took back the rest of the capacitance.
+
+## Bank switch Q under 40
+
+The 40/0.15 um bank switch has 22.5 Ohm on at tt, not the 12 Ohm first estimated, and the switched
+branch's Q was 19 to 31 at ss_hot, ff_hot, tt and ss_cold (bank block's AC bench, extracted). A 90 um
+switch in 18 fingers gives at least 44.7 (ff_hot); its larger off capacitance is in the fixed MIM's
+sizing.
+
+## EN-toggle bench read a return while EN was low
+
+The first EN-toggle bench read each return to EN high 40 ns before the next rise, and once the
+pulses moved that window fell inside the 120 ns EN-low pulse: 3 to 8 mV and no core current at
+every corner (EN-toggle bench on the extracted blocks). Each return is now read over the 20 ns
+before the next fall, and a test holds the windows.
