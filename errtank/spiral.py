@@ -24,7 +24,6 @@ SWEEP_VECTORS = ("v(a1)", "v(b1)", "v(a2)", "v(b2)")  # Z11, Z21, Z12, Z22
 
 VARIANTS = (("single", 0), ("stacked", 1))
 
-NGSPICE_TIMEOUT_S = 600
 _LOG_FAILURE = re.compile(r"\berror\b|\bfatal\b|singular matrix|aborted|timestep too small", re.I)
 
 
@@ -197,12 +196,9 @@ def run_ngspice(deck, log):
                 stdout=fh,
                 stderr=subprocess.STDOUT,
                 stdin=subprocess.DEVNULL,
-                timeout=NGSPICE_TIMEOUT_S,
             )
     except FileNotFoundError:
         raise SweepError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"ngspice ran longer than {NGSPICE_TIMEOUT_S} s on {deck}") from None
 
     text = Path(log).read_text(errors="replace")
     bad = [ln.strip() for ln in text.splitlines() if _LOG_FAILURE.search(ln)]

@@ -36,7 +36,7 @@ def test_series_rl_q_and_l_on_grid(f_hz):
     net = t_network(np.unique(np.append(np.logspace(8, np.log10(20e9), 231), f_hz)))
     q, l_h, zd = spiral.q_l_at(net, f_hz)
     assert q == pytest.approx(q_expected(f_hz), rel=1e-6)
-    assert l_h == pytest.approx(L, rel=1e-6)
+    assert l_h == pytest.approx(L, rel=1e-6, abs=0)
     assert zd.real == pytest.approx(R, rel=1e-6)
 
 
@@ -45,7 +45,7 @@ def test_series_rl_q_between_grid_points():
     assert not np.any(np.isclose(f, 2.44e9, rtol=1e-4))
     q, l_h, _ = spiral.q_l_at(t_network(f), 2.44e9)
     assert q == pytest.approx(q_expected(2.44e9), rel=1e-3)
-    assert l_h == pytest.approx(L, rel=1e-3)
+    assert l_h == pytest.approx(L, rel=1e-3, abs=0)
 
 
 def test_series_rl_from_committed_touchstone():
@@ -53,7 +53,7 @@ def test_series_rl_from_committed_touchstone():
     for fk in net.f:
         q, l_h, _ = spiral.q_l_at(net, fk)
         assert q == pytest.approx(q_expected(fk), rel=1e-6)
-        assert l_h == pytest.approx(L, rel=1e-6)
+        assert l_h == pytest.approx(L, rel=1e-6, abs=0)
 
 
 def test_doubling_r_halves_q_and_keeps_l():
@@ -68,7 +68,7 @@ def test_doubling_r_halves_q_and_keeps_l():
         q, l_h, _ = spiral.q_l_at(net, fk)
         q2, l2_h, _ = spiral.q_l_at(net2, fk)
         assert q2 == pytest.approx(q / 2, rel=1e-6)
-        assert l2_h == pytest.approx(l_h, rel=1e-6) and l_h == pytest.approx(L, rel=1e-6)
+        assert l2_h == pytest.approx(l_h, rel=1e-6, abs=0) and l_h == pytest.approx(L, rel=1e-6, abs=0)
 
 
 def test_sweep_to_touchstone_round_trip(tmp_path):
@@ -81,7 +81,7 @@ def test_sweep_to_touchstone_round_trip(tmp_path):
     assert np.allclose(net.z, z, rtol=1e-9, atol=1e-9)
     q, l_h, _ = spiral.q_l_at(net, 2.44e9)
     assert q == pytest.approx(q_expected(2.44e9), rel=1e-3)
-    assert l_h == pytest.approx(L, rel=1e-3)
+    assert l_h == pytest.approx(L, rel=1e-3, abs=0)
 
 
 def test_peak_q_and_self_resonance_of_a_parallel_rlc(tmp_path):

@@ -160,3 +160,26 @@ The first EN-toggle bench read each return to EN high 40 ns before the next rise
 pulses moved that window fell inside the 120 ns EN-low pulse: 3 to 8 mV and no core current at
 every corner (EN-toggle bench on the extracted blocks). Each return is now read over the 20 ns
 before the next fall, and a test holds the windows.
+
+## Model frequency 1.1 to 1.4% high, then 1.2% low
+
+The model's first cut drove each block with a pure sine across the tank and summed the admittances
+at the fundamental. It read 1.1 to 1.4% above the whole VCO at tt (2.632 against 2.594 GHz, band 0,
+0.2 V). The transistors' tank voltage carries a third harmonic of 5.2% of the fundamental (osc
+record, tt, band 0, 0.2 V), and the core's current at the fundamental moves with it: a drive with
+that third harmonic added raised the core's susceptance by 0.25 mS, about 1.1% of frequency. A
+Groszkowski correction from the third harmonic of the core's current under a pure sine overshot to
+1.2% low, since that current falls once the tank's third-harmonic voltage is there. The model now
+solves the third harmonic too: the core's response to a third-harmonic voltage in phase and in
+quadrature balances its own third-harmonic current against the passive tank at 3 f, and the
+fundamental admittance takes that voltage. A window of four fundamental periods for the third
+harmonic's phasor had left 14% of the fundamental in it; twelve periods of the third fix that. The
+model then reads 0.17 to 0.24% above the transistors at tt in both bands.
+
+## Impulse-sensitivity injections bunched in phase
+
+The twelve charge injections were 5 ns plus a twelfth of a period apart, which spreads them over the
+cycle only when 5 ns is a whole number of periods; at 2.45 GHz they fell at four phases and the
+Fourier fit of the sensitivity was singular. They are now a whole number of periods plus a twelfth
+apart at the model's frequency, and the model stops when the phases leave a gap of more than two
+twelfths of the cycle.
