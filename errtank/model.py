@@ -34,6 +34,7 @@ ISF_TUNE = 0.9
 ISF_PHASES = 12
 ISF_CHARGE = 10e-15                              # C, about 1% of the tank's charge swing
 ISF_START, ISF_SPACING, ISF_WIDTH = 30e-9, 5e-9, 10e-12
+ISF_SETTLE = 1.5e-9                             # amplitude settling after an injection
 CHECK_STOP = 60e-9
 BANDS = (0, 1)
 TANK_BLOCKS = {"errtank_spiral": "spiral", "errtank_var": "varactor", "errtank_bank": "bank"}
@@ -443,28 +444,32 @@ def isf_source(times, scale):
 
 
 def isf_samples(time, reference, kicked, times):
-    """(theta, h) at each injection from the two records of the differential voltage."""
+    """(theta, h) at each injection from the two records of the differential voltage. Between
+    injections the kicked run's delay against the reference is fitted by a line from ISF_SETTLE on,
+    which leaves out the amplitude's settling and a slow drift, and each injection's phase step is the
+    jump between the lines either side of it."""
     ref_edges = _rising(time[0], reference)
     kick_edges = _rising(time[1], kicked)
     settled = ref_edges[ref_edges > times[0] - ISF_SPACING]
     if len(settled) < 10:
         raise ModelError("too few cycles around the injections")
     freq = (len(settled) - 1) / (settled[-1] - settled[0])
-    thetas, shifts = [], []
-    bounds = list(times) + [times[-1] + ISF_SPACING]
-    for k, t in enumerate(times):
+    thetas = []
+    for t in times:
         before = kick_edges[kick_edges < t]
         if len(before) == 0:
             raise ModelError("no cycle before the first injection")
         thetas.append((1.5 * np.pi + 2 * np.pi * freq * (t - before[-1])) % (2 * np.pi))
-        shifts.append(_late_shift(ref_edges, kick_edges, bounds[k] + ISF_SPACING / 2, bounds[k + 1]))
     ring = np.sort(thetas)
     gaps = np.diff(np.append(ring, ring[0] + 2 * np.pi))
     if gaps.max() > 4 * np.pi / ISF_PHASES:
         raise ModelError(f"the injections leave a gap of {np.degrees(gaps.max()):.0f} degrees in the cycle")
-    lead = -2 * np.pi * freq * np.diff(np.concatenate([[_late_shift(ref_edges, kick_edges, ISF_START - ISF_SPACING / 2,
-                                                                      ISF_START)], shifts]))
-    return np.array(thetas), lead / ISF_CHARGE
+
+    starts = [times[0] - ISF_SPACING + ISF_SETTLE] + [t + ISF_SETTLE for t in times]
+    stops = list(times) + [times[-1] + ISF_SPACING]
+    lines = [_delay_line(ref_edges, kick_edges, start, stop) for start, stop in zip(starts, stops)]
+    steps = np.array([np.polyval(after, t) - np.polyval(before, t) for t, before, after in zip(times, lines, lines[1:])])
+    return np.array(thetas), -2 * np.pi * freq * steps / ISF_CHARGE
 
 
 def _rising(time, value):
@@ -473,15 +478,15 @@ def _rising(time, value):
     return time[index] + (-value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
 
 
-def _late_shift(ref_edges, kick_edges, start, stop):
-    """Mean delay of the kicked record's crossings against the reference's between two times."""
+def _delay_line(ref_edges, kick_edges, start, stop):
+    """Line through the kicked record's crossing delays against the reference's between two times."""
     ref = ref_edges[(ref_edges > start) & (ref_edges < stop)]
-    if len(ref) < 3:
-        raise ModelError(f"fewer than 3 cycles between {1e9 * start:.1f} and {1e9 * stop:.1f} ns")
-    nearest = kick_edges[np.clip(np.searchsorted(kick_edges, ref), 1, len(kick_edges) - 1)]
-    other = kick_edges[np.clip(np.searchsorted(kick_edges, ref) - 1, 0, len(kick_edges) - 1)]
-    pick = np.where(np.abs(nearest - ref) < np.abs(other - ref), nearest, other)
-    return float(np.mean(pick - ref))
+    if len(ref) < 4:
+        raise ModelError(f"fewer than 4 cycles between {1e9 * start:.1f} and {1e9 * stop:.1f} ns")
+    index = np.clip(np.searchsorted(kick_edges, ref), 1, len(kick_edges) - 1)
+    later, earlier = kick_edges[index], kick_edges[index - 1]
+    pick = np.where(np.abs(later - ref) < np.abs(earlier - ref), later, earlier)
+    return np.polyfit(ref, pick - ref, 1)
 
 
 def fourier_fit(thetas, values, harmonics=3):

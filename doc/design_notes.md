@@ -183,3 +183,15 @@ cycle only when 5 ns is a whole number of periods; at 2.45 GHz they fell at four
 Fourier fit of the sensitivity was singular. They are now a whole number of periods plus a twelfth
 apart at the model's frequency, and the model stops when the phases leave a gap of more than two
 twelfths of the cycle.
+
+## Slow drift read as impulse sensitivity
+
+The first impulse-sensitivity runs read each injection's phase step as the mean delay over the
+second half of the 5 ns that followed it. At ff_cold and ss_cold in band 1 the kicked run's delay
+kept moving within those windows, since the frequency itself drifts by 0.07% over the run (ff_cold,
+band 1, 0.9 V), and the steps no longer summed to zero: the sensitivity's mean came out at -0.31 of
+its rms, and the flicker term it multiplies at -106 dBc/Hz made band 1 at ff_cold miss at -105.3
+(model bench, all corners, commit b0891d2). Each window's delays are now fitted by a line from
+1.5 ns after its injection, and a step is the jump between the lines either side; the mean falls
+under 0.011 of the rms at every corner and the flicker term under -132 dBc/Hz (the same records,
+read again).
