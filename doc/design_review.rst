@@ -55,10 +55,14 @@ it and its state now. Figures are from the schematic and name their run; "sign-o
      - A tail filter sized by its pole alone lets its resistor set the phase noise.
      - serious
      - Filter 410 kOhm and 20 pF, pole near 20 kHz.
-     - Not run on the built tail: the .noise run of the tail loaded by the core, and the model's
-       check that the planted filter fault worsens phase noise, wait for the model. Listed in
-       signoff/pending. The second reviewer's own netlist of the plan gave 26 to 31 pA/rtHz at
-       1 MHz.
+     - tailnoise bench, row tail_noise (at most 50 pA/rtHz at 1 MHz into the core). Met: 27.1 to
+       33.9 pA/rtHz, 43 to 66% of it the filter resistor's (ff_cold worst, sign-off run of .ci/run on
+       8be49eb). The model finds the same density at the balanced point (28 to 34 pA/rtHz) and turns
+       it into phase noise through the frequency pushing, up to 91 MHz/mA: -113.3 dBc/Hz at ff_cold.
+       The planted fault, the filter resistor drawn a hundred times short, puts about 150 pA/rtHz into
+       the core and fails the phase_noise row: -103.2 dBc/Hz at tt, -102.1 at ss_cold, -99.5 at
+       ff_cold (same run); a capacitor returned to VSS instead of VDD
+       changed nothing in .noise, so it was not chosen.
    * - R7
      - Off bank switch nodes at 0 V are pulled below VSS by the swing.
      - serious
@@ -236,8 +240,8 @@ another run.
      - serious
      - Slope spread over two staggered segments, 2.5 kOhm gate resistors, a 0.5 mA bias divider
        for segment C, 20 pF on VTUNE.
-     - tuning bench: rows tuning_slope, fm_noise_vtune, fm_noise_gates. Met: steepest 50 mV 202 MHz/V (ff_hot), VTUNE term -123.0 dBc/Hz, gate network -119.0 dBc/Hz (ff_hot, sign-off run). The phase-noise row
-       waits for the model (signoff/pending).
+     - tuning bench: rows tuning_slope, fm_noise_vtune, fm_noise_gates. Met: steepest 50 mV 202 MHz/V (ff_hot), VTUNE term -123.0 dBc/Hz, gate network -119.0 dBc/Hz (ff_hot, sign-off run). Model bench, row phase_noise: met, -111.1 dBc/Hz at worst (ff_hot,
+       band 1, 0.9 V), the FM terms -119.4 and -123.3 there (sign-off run of .ci/run on 8be49eb).
    * - F4
      - Stage-1 gate of the buffer at 2.44 V 3 ns after EN at ff_cold.
      - serious
@@ -283,7 +287,9 @@ another run.
      - Phase-noise sub-budgets did not add up.
      - serious
      - FM terms together at most -116 dBc/Hz; white terms wait for the model.
-     - tuning bench prints fm_total_dbc_hz. Met: at most -117.6 dBc/Hz (ff_hot, sign-off run).
+     - tuning bench prints fm_total_dbc_hz. Met: at most -117.6 dBc/Hz (ff_hot, sign-off run). The
+       model sums every term with impulse-sensitivity weights measured at each corner: -111.1 dBc/Hz
+       at worst (ff_hot), against the plan's -110 total (sign-off run of .ci/run on 8be49eb).
    * - V3
      - ff_hot becomes the worst phase-noise corner at 0.857 Vpp.
      - serious

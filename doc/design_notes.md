@@ -195,3 +195,14 @@ its rms, and the flicker term it multiplies at -106 dBc/Hz made band 1 at ff_col
 1.5 ns after its injection, and a step is the jump between the lines either side; the mean falls
 under 0.011 of the rms at every corner and the flicker term under -132 dBc/Hz (the same records,
 read again).
+
+## Choosing the tail filter's planted slip
+
+Five slips in the tail's filter were tried on copies of the tail with `.noise` at tt and ss_hot
+(tail current noise into the core at 1 MHz, against 30.5 and 27.8 pA/rtHz): the capacitor returned
+to VSS instead of VDD changes nothing, since both rails are quiet in simulation; one capacitor unit
+of four gives 49 and 44; the capacitor across the resistor 72 and 75; the bypass left on 105 and
+108; the resistor drawn 4.4 um long instead of 440 um 150 and 132. None moves the core current by
+more than 0.1%. The short resistor moves the phase noise most, through the frequency pushing, and is
+the planted fault: -103.2 dBc/Hz at tt and -99.5 at ff_cold against -108 (the fault's run in the
+sign-off run of .ci/run on 8be49eb).
