@@ -224,6 +224,20 @@ def fm_dbc(slope_hz_per_v, density):
     return 10 * np.log10(slope_hz_per_v ** 2 * density ** 2 / (2 * OFFSET_HZ ** 2))
 
 
+def gate_density(densities):
+    """Control density (V^2/Hz) of the varactor gate networks from the densities at their nodes. A
+    segment carrying a share s of the slope adds s^2 K^2 (S_gate / 2 + S_bias): each half's gate moves
+    half of it on its own resistor's noise, and the bias node moves both halves at once. The density
+    at a gate holds its bias node's too. The shares are not measured, and as they sum to one, the
+    largest segment term bounds the sum."""
+    terms = []
+    for segment, gates in SEGMENT_GATES.items():
+        gate = np.max([densities[node] for node in gates], axis=0)
+        bias = densities[SEGMENT_BIAS[segment]] if SEGMENT_BIAS[segment] else 0.0
+        terms.append((gate + bias) / 2)
+    return np.max(terms, axis=0)
+
+
 def tuning(folder, bands=(0, 1)):
     """Both bands on the VTUNE ramp: edges, overlap, spans, the steepest 50 mV and its FM noise."""
     curves, missing = {}, []
@@ -281,16 +295,7 @@ def tuning(folder, bands=(0, 1)):
             return float(np.exp(np.interp(at, NOISE_TUNES, np.log(values))))
 
         tune_term = fm_dbc(slope, density("vtune"))
-        # A segment carrying a share s of the slope adds s^2 K^2 (S_gate / 2 + S_bias): each half's gate
-        # moves half of it on its own resistor's noise, and the bias node moves both halves at once.
-        # The density at a gate holds its bias node's too. The shares are not measured here, and as they
-        # sum to one, the largest segment term bounds the sum.
-        terms = []
-        for segment, gates in SEGMENT_GATES.items():
-            gate = max(density(node) ** 2 for node in gates)
-            bias = density(SEGMENT_BIAS[segment]) ** 2 if SEGMENT_BIAS[segment] else 0.0
-            terms.append((gate + bias) / 2)
-        gate_term = fm_dbc(slope, np.sqrt(max(terms)))
+        gate_term = fm_dbc(slope, np.sqrt(gate_density({node: density(node) ** 2 for node in NOISE_NODES[1:]})))
         _say(f"fm_vtune_b{band}_dbc_hz", tune_term)
         _say(f"fm_gates_b{band}_dbc_hz", gate_term)
         worst_tune, worst_gate = max(worst_tune, tune_term), max(worst_gate, gate_term)

@@ -1,14 +1,14 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from errtank.measure import (SEGMENT_BIAS, SEGMENT_GATES, TUNE_GRID, MeasureError, NotOscillating, frequency,
-                             read_wave, swing)
+from errtank.measure import (NOISE_NODES, TUNE_GRID, MeasureError, NotOscillating, _say, frequency,
+                             gate_density, read_wave, rising_crossings, swing)
+from errtank.spiral import SweepError, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "spice" / "errtank.spice"
@@ -43,7 +43,6 @@ PORTS = {
     "bank": ("TP", "TN", "BAND", "VDD", "VSS"),
     "active": ("TP", "TN", "VDD", "VSS", "EN", "IBIAS", "OUTP", "OUTN", "TAIL", "TOP"),
 }
-LOG_FAILURE = re.compile(r"\berror\b|\bfatal\b|singular matrix|aborted|timestep too small", re.I)
 
 
 class ModelError(Exception):
@@ -132,18 +131,13 @@ def branch_library(text):
 # RUNNING NGSPICE
 
 def run_deck(folder, name, text):
-    """Writes NAME.sp in the folder and runs it, failing on any error in its log."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    """Writes NAME.sp in the folder and runs it as the spiral bench runs its decks."""
+    deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on PATH") from None
-    bad = [line.strip() for line in log.read_text(errors="replace").splitlines() if LOG_FAILURE.search(line)]
-    if done.returncode != 0 or bad:
-        raise ModelError(f"ngspice failed on {deck} ({'; '.join(bad[:3]) or done.returncode}); see {log}")
+        run_ngspice(deck, folder / f"{name}.log")
+    except SweepError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_columns(path, names, least=2):
@@ -447,8 +441,8 @@ def isf_samples(time, reference, kicked, times):
     injections the kicked run's delay against the reference is fitted by a line from ISF_SETTLE on,
     which leaves out the amplitude's settling and a slow drift, and each injection's phase step is the
     jump between the lines either side of it."""
-    ref_edges = _rising(time[0], reference)
-    kick_edges = _rising(time[1], kicked)
+    ref_edges = rising_crossings(time[0], reference)
+    kick_edges = rising_crossings(time[1], kicked)
     settled = ref_edges[ref_edges > times[0] - ISF_SPACING]
     if len(settled) < 10:
         raise ModelError("too few cycles around the injections")
@@ -469,12 +463,6 @@ def isf_samples(time, reference, kicked, times):
     lines = [_delay_line(ref_edges, kick_edges, start, stop) for start, stop in zip(starts, stops)]
     steps = np.array([np.polyval(after, t) - np.polyval(before, t) for t, before, after in zip(times, lines, lines[1:])])
     return np.array(thetas), -2 * np.pi * freq * steps / ISF_CHARGE
-
-
-def _rising(time, value):
-    below, above = value[:-1] < 0, value[1:] >= 0
-    index = np.nonzero(below & above)[0]
-    return time[index] + (-value[index]) / (value[index + 1] - value[index]) * (time[index + 1] - time[index])
 
 
 def _delay_line(ref_edges, kick_edges, start, stop):
@@ -566,8 +554,7 @@ def control_noise(folder, environment):
     """{(band, tune, node): (f, V^2/Hz)} at VTUNE (10 kOhm, 20 pF) and the varactor control nodes."""
     sub = folder / "noise_control"
     sub.mkdir(exist_ok=True)
-    nodes = ["vtune", *[node for pair in SEGMENT_GATES.values() for node in pair],
-             *[node for node in SEGMENT_BIAS.values() if node]]
+    nodes = NOISE_NODES
     text = _vco_header("Errtank model: noise at the tuning nodes at the operating point", environment)
     text += ".param band=0 vtune=0.9\n"
     lines = []
@@ -585,17 +572,6 @@ def control_noise(folder, environment):
                 freq, columns = read_columns(sub / f"n_b{band}_v{tune}_{node}.txt", ["onoise_spectrum"])
                 table[band, tune, node] = (freq, columns["onoise_spectrum"] ** 2)
     return table
-
-
-def gate_density(densities):
-    """Control density of the gate networks, as the tuning bench takes it: the largest segment's
-    (S_gate / 2 + S_bias), each half's gate moving half a segment and the bias node both halves."""
-    terms = []
-    for segment, gates in SEGMENT_GATES.items():
-        gate = np.max([densities[node] for node in gates], axis=0)
-        bias = densities[SEGMENT_BIAS[segment]] if SEGMENT_BIAS[segment] else 0.0
-        terms.append((gate + bias) / 2)
-    return np.max(terms, axis=0)
 
 
 # THE WHOLE VCO
@@ -630,7 +606,7 @@ def vco_transients(folder, environment):
             stop = stop_isf if tune == ISF_TUNE else CHECK_STOP
             records[band, tune, 0] = _vco_run(sub, f"vco_b{band}_v{tune}", environment, band, tune, stop)
         time, vd = records[band, ISF_TUNE, 0]
-        edges = _rising(time, vd)
+        edges = rising_crossings(time, vd)
         settled = edges[edges > ISF_START - ISF_SPACING]
         times[band] = isf_times(edges, (len(settled) - 1) / (settled[-1] - settled[0]))
         records[band, ISF_TUNE, 1] = _vco_run(sub, f"isf_b{band}", environment, band, ISF_TUNE, stop_isf,
@@ -639,10 +615,6 @@ def vco_transients(folder, environment):
 
 
 # THE MODEL AT ONE CORNER
-
-def _say(name, value, digits=6):
-    print(f"{name} = {value:.{digits}g}")
-
 
 def _density_at(table, band, tune, node, offsets):
     """Control density at a tune voltage, interpolated in log between the noise points."""
