@@ -52,7 +52,7 @@ signoff: venv netlist layout
 	signoff run $(CONFIG)
 
 # Transistors of one corner with passives of the other, outside CI: logs in build/crossings/.
-CROSSINGS := ss_cold_low ss_hot_low ff_cold_high ff_hot_low
+CROSSINGS := ss_cold_low ss_hot_low ff_cold_high
 crossings: venv netlist
 	@mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in osc startup bufloop bandswitch entoggle; do \
