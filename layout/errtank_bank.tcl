@@ -1,7 +1,7 @@
 # TANK SIZES
-set cf_side 13.8
-set cs_side 9.5
-set sw_finger_w 5
+set cf_side 13.4
+set cs_side 10.45
+set sw_finger_w 5.85
 set sw_fingers 18
 
 # BIAS AND DELAY RESISTORS

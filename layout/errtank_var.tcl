@@ -1,11 +1,11 @@
 # SEGMENTS, from the axis outward: name, device, total width, fingers, MIM side, gate bias, well
 set segments {
-    {A sky130_fd_pr__pfet_01v8_lvt 108 12 12.0 VSS VTUNE}
-    {C sky130_fd_pr__pfet_01v8_lvt 75.6 12 15.5 BC VDD}
+    {A sky130_fd_pr__pfet_01v8_lvt 118.8 12 12.6 VSS VTUNE}
+    {C sky130_fd_pr__pfet_01v8_lvt 83.16 12 16.25 BC VDD}
 }
 set var_l 0.5
 set gate_res_w 1.41
-set gate_res_l 10.85
+set gate_res_l 9.85
 
 # GATE BIAS: R1 from VDD to BC, R2 from BC to VSS, CDBC from BC to VSS
 set bias_res_w 1.41

@@ -6,12 +6,12 @@ S {}
 E {}
 T {PORTS} -400 -400 0 0 0.4 0.4 {}
 T {FIXED TANK CAPACITANCE} 0 -400 0 0 0.4 0.4 {}
-T {13.8x13.8 um MIM a side (0.38 pF),
+T {13.4x13.4 um MIM a side (0.37 pF),
 always in: centres both bands near 2.44 GHz} 0 -360 0 0 0.25 0.25 {}
 T {SWITCHED BAND CAPACITANCE} 400 -400 0 0 0.4 0.4 {}
-T {9.5x9.5 um MIM a side: a step of
-about 5.3% of f at tt} 400 -360 0 0 0.25 0.25 {}
-T {90 um differential switch: Ron about 10 Ohm,
+T {10.45x10.45 um MIM a side: a step of
+about 4.6% of f at tt} 400 -360 0 0 0.25 0.25 {}
+T {105 um differential switch: Ron about 9 Ohm,
 switched-in Q above 40 at ss_hot} 400 -320 0 0 0.25 0.25 {}
 T {SWITCH NODE BIAS} 400 160 0 0 0.4 0.4 {}
 T {equal 47 kOhm pairs: VDD/2 when off, so the nodes
@@ -27,19 +27,19 @@ C {iopin.sym} -380 -300 0 0 {name=p2 lab=BAND}
 C {iopin.sym} -380 -260 0 0 {name=p3 lab=TP}
 C {iopin.sym} -380 -220 0 0 {name=p4 lab=TN}
 C {iopin.sym} -380 -180 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -200 0 0 {name=CF1 model=cap_mim_m3_1 W=13.8 L=13.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -200 0 0 {name=CF1 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 40 -230 0 0 {name=l1 lab=TP}
 C {lab_pin.sym} 40 -170 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -200 0 0 {name=CF2 model=cap_mim_m3_1 W=13.8 L=13.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -200 0 0 {name=CF2 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 -230 0 0 {name=l3 lab=TN}
 C {lab_pin.sym} 160 -170 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 0 0 {name=CS1 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 0 0 {name=CS1 model=cap_mim_m3_1 W=10.45 L=10.45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 -230 0 0 {name=l5 lab=TP}
 C {lab_pin.sym} 440 -170 0 0 {name=l6 lab=SW1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -200 0 0 {name=CS2 model=cap_mim_m3_1 W=9.5 L=9.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -200 0 0 {name=CS2 model=cap_mim_m3_1 W=10.45 L=10.45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 -230 0 0 {name=l7 lab=TN}
 C {lab_pin.sym} 760 -170 0 0 {name=l8 lab=SW2}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -50 0 0 {name=MSW L=0.15 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 580 -50 0 0 {name=MSW L=0.15 W=105.3 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

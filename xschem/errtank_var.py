@@ -7,10 +7,10 @@ GEOMETRY = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf 
             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" sa=0 sb=0 sd=0")
 
 # SEGMENTS: model, width, fingers, MIM side, gate bias, well
-SEGMENTS = [("A", "pfet_01v8_lvt", 108, 12, 12.0, "VSS", "VTUNE"),
-            ("C", "pfet_01v8_lvt", 75.6, 12, 15.5, "BC", "VDD")]
+SEGMENTS = [("A", "pfet_01v8_lvt", 118.8, 12, 12.6, "VSS", "VTUNE"),
+            ("C", "pfet_01v8_lvt", 83.16, 12, 16.25, "BC", "VDD")]
 LENGTH = 0.5
-GATE_R_L = 10.85
+GATE_R_L = 9.85
 
 NOTES = [
     ("INVERSION-MODE LVT PFET VARACTORS, TWO SEGMENTS A SIDE", 0, -560, 0.4),
@@ -18,7 +18,7 @@ NOTES = [
      "it swings about half of the tank. A's MIM is the smaller (1.3 um2 per um of\n"
      "width against C's 3.2): at VTUNE 1.6 V its gate's low peak sets the oxide\n"
      "margin, which must hold at enable too.\n"
-     "2.5 kOhm of high-po holds each gate. Its noise is the gate network's FM\n"
+     "2.3 kOhm of high-po holds each gate. Its noise is the gate network's FM\n"
      "term; the Q it leaves, 4 to 25 from depletion to inversion, costs the\n"
      "tank little next to the spiral's Q of 4 to 6", 0, -520, 0.25),
     ("A: gate at VSS, well on VTUNE: the step from 0.2 to 0.9 V\n"
