@@ -206,3 +206,29 @@ of four gives 49 and 44; the capacitor across the resistor 72 and 75; the bypass
 more than 0.1%. The short resistor moves the phase noise most, through the frequency pushing, and is
 the planted fault: -103.2 dBc/Hz at tt and -99.5 at ff_cold against -108 (the fault's run in the
 sign-off run of .ci/run on 8be49eb).
+
+## Band 1 above 2.400 GHz at the fast corner at 125 C
+
+Band 1's bottom (VTUNE 1.6 V) read 2.4245 GHz at ff, 1.62 V, 125 C with res and cap low, and
+2.4223 GHz at 1.98 V (tuning bench, extracted, commit 39337fa), against at most 2.400 GHz. The
+corners the bands were centred on paired the low passives only with -40 C. The passive corner alone
+moves the tank by about 6% at 125 C (band 0's top 2.649 GHz with res and cap low, 2.499 GHz with
+res and cap high), while temperature moves band 1's bottom in opposite directions at the two
+passive corners: at -40 C the swing is largest, and the core's capacitance grows with swing once it
+is voltage-limited (its describing-function capacitance rises from 311 to 379 fF between 0.7 and
+1.3 V peak at ff_cold, model bench), so the cold end sits low; at the high passive corner the
+spiral's loss grows with temperature and pulls the hot end down. The highest bottom (ff_hot_low)
+and the lowest top (ff_hot) were then 74.5 MHz apart, 9 MHz short of the 83.5 MHz the band needs
+before any margin, so no shift of the fixed MIM could serve both.
+
+The fix widens the reach. The varactor segments are 10% wider, their MIMs 10% larger in area and
+their gate resistors 10% shorter, which raises the span and the slope by 10% and keeps the varactor
+block's Q (5.0 to 31.7, errtank_var sign-off) and each gate's share of the swing. The larger span
+leaves room in the overlap for a larger step, which lowers band 1 alone: the switched MIM went from
+9.5 to 10.45 um. Its switch then held a Q of only 38.9 at ff_hot (errtank_bank sign-off), so it went
+from 90 to 105 um in 18 wider fingers (44.4 at ss_hot); 21 fingers of 5 um had put the switch's
+metal3 into the VSS bar. The switch's larger off capacitance lowered band 0 by about 5 MHz, and the
+fixed MIM went from 13.8 to 13.4 um to share the margins. Tuning bench, extracted, every corner of
+the sign-off and of signoff/errtank_cover.toml (commit 618046d): lowest frequency 2.3891 GHz
+(ff_hot_low), highest 2.4946 GHz (ff_hot), overlap at least 24.4 MHz (ff_hot), steepest 50 mV
+221.7 MHz/V and gate-network FM -118.45 dBc/Hz (both ff_hot). Band 1 spans 148 MHz at ff_cold.
