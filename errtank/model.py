@@ -22,6 +22,7 @@ THIRD_PROBE = 0.05                               # V, third-harmonic drive that 
 AMPLITUDES = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3)      # V, differential peak of the drive
 IBIAS = 100e-6
 PUSH = 0.05                                      # IBIAS step for the frequency pushing
+GATE_STEP = 0.5e-6                               # A into each core pfet gate, either sign, for its FM sensitivity
 DRIVE_PERIODS, FOURIER_PERIODS = 12, 4
 DRIVE_STEP = 1e-12
 QUASI_STATIC = np.round(np.linspace(-1.3, 1.3, 27), 3)   # V, differential, for the core's noise
@@ -197,8 +198,9 @@ def parallel_form(y, freq=F_REF):
     return y.real, y.imag / (2 * np.pi * freq)
 
 
-def _drive_deck(environment, title, instance, split, points, freq=F_REF):
-    """Deck driving one instance between tp and tn at each point, a dict of .param values with amp."""
+def _drive_deck(environment, title, instance, split, points, freq=F_REF, probes=""):
+    """Deck driving one instance between tp and tn at each point, a dict of .param values with amp.
+    probes are B-source lines of more vectors to record beside the current d."""
     if split:
         drive = (f"VP tp cm sin(0 {{amp/2}} {freq})\nVN tn cm sin(0 {{-amp/2}} {freq})\n"
                  "B1 d 0 v = (i(VN) - i(VP)) / 2\n")
@@ -207,29 +209,34 @@ def _drive_deck(environment, title, instance, split, points, freq=F_REF):
                  "B1 d 0 v = -i(VD)\n")
     names = sorted(points[0])
     text = _header(title, environment) + f".param {' '.join(f'{name}=0' for name in names)}\n"
-    text += "VDD vdd 0 {vdd}\nVCM cm 0 {vdd/2}\n" + instance + "\n" + drive
+    text += "VDD vdd 0 {vdd}\nVCM cm 0 {vdd/2}\n" + instance + "\n" + drive + probes
+    vectors = " ".join(["d"] + [line.split()[1] for line in probes.splitlines() if line.strip()])
     period = 1 / freq
     stop, start = DRIVE_PERIODS * period, (DRIVE_PERIODS - FOURIER_PERIODS - 0.5) * period
-    lines = ["save d"]
+    lines = [f"save {vectors}"]
     for index, point in enumerate(points):
         lines += [f"alterparam {name}={point[name]:.6g}" for name in names]
         lines += ["reset", f"tran {DRIVE_STEP:.3g} {stop:.6g} {start:.6g} {DRIVE_STEP:.3g}",
-                  f"wrdata drive{index}.txt d", "destroy all"]
+                  f"wrdata drive{index}.txt {vectors}", "destroy all"]
     return text + _control(lines)
 
 
-def measure_drive(folder, environment, name, instance, split, points):
-    """Admittance at the fundamental of a driven instance at each point, and its third-harmonic current."""
+def measure_drive(folder, environment, name, instance, split, points, probes=""):
+    """Admittance at the fundamental of a driven instance at each point, its third-harmonic current, and
+    the mean of each probe over the last periods (an empty list without probes)."""
     sub = folder / name
     sub.mkdir(exist_ok=True)
     run_deck(sub, name, _drive_deck(environment, f"Errtank model: {name} driven across the tank", instance, split,
-                                    points))
-    values, thirds = [], []
+                                    points, probes=probes))
+    names = [line.split()[1] for line in probes.splitlines() if line.strip()]
+    values, thirds, means = [], [], []
     for index, point in enumerate(points):
-        time, columns = read_columns(sub / f"drive{index}.txt", ["d"], least=1000)
+        time, columns = read_columns(sub / f"drive{index}.txt", ["d"] + names, least=1000)
         values.append(drive_admittance(time, columns["d"], point["amp"]))
         thirds.append(phasor(time, columns["d"], 3 * F_REF, 3 * FOURIER_PERIODS))
-    return np.array(values), np.array(thirds)
+        window = time >= time[-1] - FOURIER_PERIODS / F_REF
+        means.append([float(np.mean(columns[probe][window])) for probe in names])
+    return np.array(values), np.array(thirds), np.array(means)
 
 
 # TANK PARTS AT THE CORNER
@@ -250,7 +257,7 @@ def spiral_sweep(folder, environment):
 def varactor_table(folder, environment):
     """Series (R, C) of the varactor branch, shape (tunes, amplitudes)."""
     points = [{"tune": tune, "amp": amplitude} for tune in TUNE_GRID for amplitude in AMPLITUDES]
-    values, _ = measure_drive(folder, environment, "varactor", "xv tp tn vt vdd 0 model_varactor\nVT vt 0 {tune}",
+    values, _, _ = measure_drive(folder, environment, "varactor", "xv tp tn vt vdd 0 model_varactor\nVT vt 0 {tune}",
                            True, points)
     r, c = series_form(values)
     return r.reshape(len(TUNE_GRID), len(AMPLITUDES)), c.reshape(len(TUNE_GRID), len(AMPLITUDES))
@@ -259,37 +266,49 @@ def varactor_table(folder, environment):
 def bank_table(folder, environment):
     """Series (R, C) of the bank branch, shape (bands, amplitudes)."""
     points = [{"band": band, "amp": amplitude} for band in BANDS for amplitude in AMPLITUDES]
-    values, _ = measure_drive(folder, environment, "bank", "xb tp tn bd vdd 0 model_bank\nVB bd 0 {band*vdd}", True,
+    values, _, _ = measure_drive(folder, environment, "bank", "xb tp tn bd vdd 0 model_bank\nVB bd 0 {band*vdd}", True,
                            points)
     r, c = series_form(values)
     return r.reshape(len(BANDS), len(AMPLITUDES)), c.reshape(len(BANDS), len(AMPLITUDES))
 
 
+# The core pfet gates take a DC current of either sign for their FM sensitivity; g is their mean voltage.
 ACTIVE_INSTANCE = ("xa tp tn vdd 0 vdd ib op on tl top model_active\nVTAIL tl top 0\nIB ib 0 {ibias}\n"
+                   "IGP1 0 xa.xcore.gp1 {gate}\nIGP2 0 xa.xcore.gp2 {gate}\n"
                    "xfp op 0 0 0 vdd vdd qp sky130_fd_sc_hd__dfxtp_1\nxfn on 0 0 0 vdd vdd qn sky130_fd_sc_hd__dfxtp_1\n"
                    "CWP op 0 10f\nCWN on 0 10f")
+GATE_PROBE = "B2 g 0 v = (v(xa.xcore.gp1) + v(xa.xcore.gp2)) / 2\n"
+
+# Rows of the active tables: IBIAS steps for the pushing, then the gate current steps
 BIAS_STEPS = (1 - PUSH, 1, 1 + PUSH)
+GATE_STEPS = (-GATE_STEP, GATE_STEP)
+NOMINAL = BIAS_STEPS.index(1)
+GATE_ROWS = (len(BIAS_STEPS), NOMINAL, len(BIAS_STEPS) + 1)     # gate current -, 0, +
 
 
 def active_table(folder, environment):
     """The core, tail and buffers with the specification's load, by bias step and amplitude: the admittance
-    Y1 at the fundamental and the third-harmonic current I3 under a pure sine; and, at the design bias,
-    how each moves with a third-harmonic voltage V3 of THIRD_PROBE, in phase and in quadrature."""
+    Y1 at the fundamental and the third-harmonic current I3 under a pure sine, with IBIAS stepped and with
+    a current into the core pfet gates (rows in that order), and the gates' mean voltage; and, at the
+    design bias, how Y1 and I3 move with a third-harmonic voltage V3 of THIRD_PROBE, in phase and in
+    quadrature."""
     probes = ((0, 0), (THIRD_PROBE, 90), (THIRD_PROBE, 180))     # V3 = 0, THIRD_PROBE, j THIRD_PROBE
-    points = [{"ibias": IBIAS * scale, "amp": amplitude, "third": 0, "third_deg": 0}
+    points = [{"ibias": IBIAS * scale, "amp": amplitude, "third": 0, "third_deg": 0, "gate": 0}
               for scale in BIAS_STEPS for amplitude in AMPLITUDES]
-    points += [{"ibias": IBIAS, "amp": amplitude, "third": third, "third_deg": degrees}
+    points += [{"ibias": IBIAS, "amp": amplitude, "third": 0, "third_deg": 0, "gate": gate}
+               for gate in GATE_STEPS for amplitude in AMPLITUDES]
+    points += [{"ibias": IBIAS, "amp": amplitude, "third": third, "third_deg": degrees, "gate": 0}
                for amplitude in AMPLITUDES for third, degrees in probes[1:]]
-    y1, i3 = measure_drive(folder, environment, "active", ACTIVE_INSTANCE, False, points)
-    shape = (len(BIAS_STEPS), len(AMPLITUDES))
-    base = len(BIAS_STEPS) * len(AMPLITUDES)
-    nominal = BIAS_STEPS.index(1)
+    y1, i3, means = measure_drive(folder, environment, "active", ACTIVE_INSTANCE, False, points, GATE_PROBE)
+    rows = len(BIAS_STEPS) + len(GATE_STEPS)
+    shape = (rows, len(AMPLITUDES))
+    base = rows * len(AMPLITUDES)
     y1_probe = y1[base:].reshape(len(AMPLITUDES), 2)
     i3_probe = i3[base:].reshape(len(AMPLITUDES), 2)
     y1, i3 = y1[:base].reshape(shape), i3[:base].reshape(shape)
-    return {"y1": y1, "i3": i3,
-            "dy1": (y1_probe - y1[nominal][:, None]) / THIRD_PROBE,
-            "di3": (i3_probe - i3[nominal][:, None]) / THIRD_PROBE}
+    return {"y1": y1, "i3": i3, "gate_v": means[:base, 0].reshape(shape),
+            "dy1": (y1_probe - y1[NOMINAL][:, None]) / THIRD_PROBE,
+            "di3": (i3_probe - i3[NOMINAL][:, None]) / THIRD_PROBE}
 
 
 # RESONANCE
@@ -325,7 +344,7 @@ def interpolate(table, amplitude):
 
 
 class Tank:
-    """The differential tank at one corner, from its parts' tables."""
+    """The differential tank at one corner, from its parts' tables; row picks the active tables' bias step."""
 
     def __init__(self, spiral, varactor, bank, active):
         self.spiral_f, self.spiral_y = spiral
@@ -343,10 +362,10 @@ class Tank:
         c = interpolate(self.var_c[tune], amplitude), interpolate(self.bank_c[band], amplitude)
         return self.spiral(freq) + series_admittance(r[0], c[0], freq) + series_admittance(r[1], c[1], freq)
 
-    def third(self, freq, amplitude, band, tune, bias=1):
+    def third(self, freq, amplitude, band, tune, row=NOMINAL):
         """V3 that balances the core's third-harmonic current against the passive tank at 3 f:
         I3 + dI3/dRe(V3) x + dI3/dIm(V3) y + Y(3 f) (x + j y) = 0."""
-        i3 = complex(interpolate(self.act["i3"][bias], amplitude))
+        i3 = complex(interpolate(self.act["i3"][row], amplitude))
         d_real, d_imag = (complex(interpolate(self.act["di3"][:, k], amplitude)) for k in (0, 1))
         load = self.passive(3 * freq, amplitude, band, tune)
         a_real, a_imag = d_real + load, d_imag + 1j * load
@@ -354,20 +373,20 @@ class Tank:
         x, y = np.linalg.solve(matrix, [-i3.real, -i3.imag])
         return x + 1j * y
 
-    def active(self, freq, amplitude, band, tune, bias=1):
+    def active(self, freq, amplitude, band, tune, row=NOMINAL):
         """Core and buffers at the fundamental with the third harmonic that the tank lets through, as a
         conductance and a capacitance so that it scales with frequency."""
-        v3 = self.third(freq, amplitude, band, tune, bias)
-        y1 = complex(interpolate(self.act["y1"][bias], amplitude))
+        v3 = self.third(freq, amplitude, band, tune, row)
+        y1 = complex(interpolate(self.act["y1"][row], amplitude))
         for k, part in enumerate((v3.real, v3.imag)):
             y1 += part * complex(interpolate(self.act["dy1"][:, k], amplitude))
         return y1.real + 1j * y1.imag * freq / F_REF
 
-    def admittance(self, freq, amplitude, band, tune, bias=1):
-        return self.passive(freq, amplitude, band, tune) + self.active(freq, amplitude, band, tune, bias)
+    def admittance(self, freq, amplitude, band, tune, row=NOMINAL):
+        return self.passive(freq, amplitude, band, tune) + self.active(freq, amplitude, band, tune, row)
 
-    def solve(self, band, tune, bias=1):
-        return oscillation(lambda f, a: self.admittance(f, a, band, tune, bias))
+    def solve(self, band, tune, row=NOMINAL):
+        return oscillation(lambda f, a: self.admittance(f, a, band, tune, row))
 
     def capacitance(self, freq, amplitude, band, tune):
         """Differential capacitance across which noise charge lands: all but the spiral's susceptance."""
@@ -399,6 +418,14 @@ def upconverted_term(h, density, offset=OFFSET_HZ):
 def fm_term(sensitivity, density, offset=OFFSET_HZ):
     """Phase-noise ratio of a control voltage or current of density S: K^2 S / (2 fm^2)."""
     return sensitivity ** 2 * density / (2 * offset ** 2)
+
+
+def slope_at(values, freqs, at):
+    """d freq / d value at a point, from the parabola through three (value, freq) pairs."""
+    values, freqs = np.asarray(values, float), np.asarray(freqs, float)
+    if len(values) != 3 or np.min(np.abs(np.diff(np.sort(values)))) < 1e-6:
+        raise ModelError(f"sensitivity: the perturbation moved its node by less than 1 uV ({values})")
+    return float(np.polyval(np.polyder(np.polyfit(values, freqs, 2)), at))
 
 
 def tank_density(conductance, temp_c):
@@ -550,13 +577,18 @@ def active_noise(folder, environment):
     return real, _read_quasi_static(sub), itail, tail
 
 
+CORE_GATES = "core_gates"
+CORE_GATES_SENSE = "ECG core_gates 0 poly(2) xvco.xcore.gp1 0 xvco.xcore.gp2 0 0 0.5 0.5\n"
+
+
 def control_noise(folder, environment):
-    """{(band, tune, node): (f, V^2/Hz)} at VTUNE (10 kOhm, 20 pF) and the varactor control nodes."""
+    """{(band, tune, node): (f, V^2/Hz)} at VTUNE (10 kOhm, 20 pF), the varactor control nodes and the
+    core pfet gates' mean."""
     sub = folder / "noise_control"
     sub.mkdir(exist_ok=True)
-    nodes = NOISE_NODES
+    nodes = NOISE_NODES + (CORE_GATES,)
     text = _vco_header("Errtank model: noise at the tuning nodes at the operating point", environment)
-    text += ".param band=0 vtune=0.9\n"
+    text += ".param band=0 vtune=0.9\n" + CORE_GATES_SENSE
     lines = []
     for band in BANDS:
         for tune in CONTROL_TUNES:
@@ -686,9 +718,21 @@ def run(folder, environment, temp_c):
     # Pushing: the model's frequency with the tail current 5% either side
     pushing = {}
     for band in BANDS:
-        steps = np.array([[tank.solve(band, index, bias)[0] for bias in (0, 2)] for index in range(len(TUNE_GRID))])
+        steps = np.array([[tank.solve(band, index, row)[0] for row in (0, 2)] for index in range(len(TUNE_GRID))])
         pushing[band] = np.abs(steps[:, 1] - steps[:, 0]) / (2 * PUSH * itail)
     _say("pushing_peak_mhz_ma", max(p.max() for p in pushing.values()) / 1e9)
+
+    # The core pfet gates: the model's frequency with a current into both gates, either sign, against
+    # the gates' mean voltage at each solution's swing
+    gate_slope = {}
+    for band in BANDS:
+        slopes = []
+        for index in range(len(TUNE_GRID)):
+            solutions = [tank.solve(band, index, row) for row in GATE_ROWS]
+            volts = [interpolate(tank.act["gate_v"][row], a) for row, (_, a) in zip(GATE_ROWS, solutions)]
+            slopes.append(slope_at(volts, [f for f, _ in solutions], volts[1]))
+        gate_slope[band] = np.array(slopes)
+    _say("core_gate_slope_peak_mhz_v", max(np.abs(k).max() for k in gate_slope.values()) / 1e6)
 
     # Phase noise at every tune voltage of each band
     worst = {}
@@ -714,12 +758,13 @@ def run(folder, environment, temp_c):
                 "tail_pushing": fm_term(pushing[band][index], tail_density, OFFSETS),
                 "fm_vtune": fm_term(slope[index], densities["vtune"], OFFSETS),
                 "fm_gates": fm_term(slope[index], gate_density(densities), OFFSETS),
+                "fm_core_gates": fm_term(gate_slope[band][index], densities[CORE_GATES], OFFSETS),
             }
             total = sum(terms.values())
             at = int(np.argmin(np.abs(OFFSETS - OFFSET_HZ)))
             if best is None or total[at] > best[0][at]:
-                best = (total, terms, tune)
-        total, terms, tune = best
+                best = (total, terms, tune, gate_slope[band][index], densities[CORE_GATES][at])
+        total, terms, tune, gate_k, gate_s = best
         worst[band] = float(dbc(total[at]))
         header = "offset_hz,total_dbc_hz," + ",".join(f"{name}_dbc_hz" for name in terms)
         rows = [",".join([f"{fm:.6g}", f"{dbc(total[k]):.3f}"] + [f"{dbc(term[k]):.3f}" for term in terms.values()])
@@ -727,6 +772,8 @@ def run(folder, environment, temp_c):
         (folder / f"phase_noise_b{band}.csv").write_text(header + "\n" + "\n".join(rows) + "\n")
         _say(f"pn_b{band}_dbc_hz", worst[band])
         _say(f"pn_b{band}_at_v", tune)
+        _say(f"pn_b{band}_core_gate_slope_mhz_v", gate_k / 1e6)
+        _say(f"pn_b{band}_core_gate_noise_nv", 1e9 * np.sqrt(gate_s))
         for name, term in terms.items():
             _say(f"pn_b{band}_{name}_dbc_hz", float(dbc(term[at])))
     band, value = worst_band(worst)

@@ -250,6 +250,27 @@ def test_fm_term():
     assert model.fm_term(200e6, 1e-16, offsets) == pytest.approx([2e-8, 2e-10, 2e-12], rel=1e-6, abs=0)
 
 
+def test_fm_term_of_the_core_gates_worked_by_hand():
+    # 200 MHz/V on 20 nV/rtHz at 1 MHz: 4e16 x 4e-16 / 2e12 = 8e-12, -110.97 dBc/Hz
+    value = model.dbc(model.fm_term(-200e6, (20e-9) ** 2, 1e6))
+    assert value == pytest.approx(-110.969, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 0, 2)])
+def test_slope_at_a_point_of_a_parabola(order):
+    # f = 2.5e9 - 2e8 (v - 0.017) + 3e8 (v - 0.017)^2 through unequal steps either side
+    volts = np.array([-0.082, 0.017, 0.138])
+    freqs = 2.5e9 - 2e8 * (volts - 0.017) + 3e8 * (volts - 0.017) ** 2
+    pick = list(order)
+    assert model.slope_at(volts[pick], freqs[pick], 0.017) == pytest.approx(-2e8, rel=1e-6, abs=0)
+    assert model.slope_at(volts[pick], freqs[pick], 0.138) == pytest.approx(-2e8 + 6e8 * 0.121, rel=1e-6, abs=0)
+
+
+def test_slope_fails_when_the_node_did_not_move():
+    with pytest.raises(model.ModelError, match="less than 1 uV"):
+        model.slope_at([0.017, 0.017, 0.1], [2.50e9, 2.51e9, 2.52e9], 0.017)
+
+
 def test_leeson_form_of_a_parallel_rlc():
     conductance, capacitance, amplitude, temp_c, offset = 2.1e-3, 1.1e-12, 0.55, 27, 1e6
     h = -np.sin(PHASES) / (capacitance * amplitude)
