@@ -9,7 +9,14 @@ VGROUND vss 0 0
 ICORE vdd top dc 2.3m
 RCORE vdd top 100k
 
-XDUT vdd top tp tn vss errtank_core
+* GATE BIAS
+* The tail's replica of the core's common mode and pfet threshold, fed by its 80 uA, sets VB.
+IREPLICA vdd x dc 80u
+XMXN x x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMRP vb vb x x sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
+XMSK vb x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+XDUT vdd top tp tn vb vss errtank_core
 
 * DIFFERENTIAL DRIVE THROUGH DC BLOCKING
 VDRIVEP drivep 0 dc 0 ac 0.5

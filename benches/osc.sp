@@ -9,7 +9,7 @@ VENIN enin 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 save v(xvco.tp) v(xvco.tn) outp outn i(vsupply) @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id] xvco.top xvco.xtail.td xvco.xbank.sw1 xvco.xbank.sw2 vdd ibias vtune xvco.xvar.ga1 xvco.xvar.gc1 xvco.xvar.ga2 xvco.xvar.gc2 xvco.xcore.gp1 xvco.xcore.gp2
-tran 2p 80n 40n 2p
+tran 4p 80n 40n 4p
 let vd = v(xvco.tp) - v(xvco.tn)
 let idd = -i(vsupply)
 let icore = @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]

@@ -17,6 +17,7 @@ save v(xvco.tp) v(xvco.tn) outp outn en vdd xvco.xtail.tg @m.xvco.xtail.xms.msky
 + xvco.xbufp.gate xvco.xbufp.head xvco.xbufp.middle xvco.xbufp.first_foot
 + xvco.xbufn.gate xvco.xbufn.head xvco.xbufn.middle xvco.xbufn.first_foot
 + vtune xvco.xvar.ga1 xvco.xvar.gc1 xvco.xvar.ga2 xvco.xvar.gc2
++ xvco.xcore.gp1 xvco.xcore.gp2 xvco.xtail.vr
 tran 2p $&tstop 0 $&tmax
 let vd = v(xvco.tp) - v(xvco.tn)
 let tg = v(xvco.xtail.tg)
@@ -33,6 +34,10 @@ let ga1 = v(xvco.xvar.ga1)
 let gc1 = v(xvco.xvar.gc1)
 let ga2 = v(xvco.xvar.ga2)
 let gc2 = v(xvco.xvar.gc2)
-wrdata startup.txt vd outp outn en vdd tg icore gatep headp middlep footp gaten headn middlen footn vtune ga1 gc1 ga2 gc2
+let gp1 = v(xvco.xcore.gp1)
+let gp2 = v(xvco.xcore.gp2)
+let vr = v(xvco.xtail.vr)
+wrdata startup.txt vd outp outn en vdd tg icore gatep headp middlep footp gaten headn middlen footn vtune ga1 gc1 ga2 gc2 gp1
++ gp2 vr
 .endc
 .end

@@ -9,7 +9,7 @@ VENIN enin 0 {vdd}
 * TOP has no current sense inside the VCO, so a second tail with its own bias sink gives the noise
 * current into a short held at the VCO's TOP voltage. The VCO's impedance at TOP and the tail's
 * output admittance then give the part of that current that enters the core.
-xtail vdd copy_bias en copy_top vss errtank_tail
+xtail vdd copy_bias en copy_top copy_vb vss errtank_tail
 ICOPY copy_bias vss {ibias}
 RCOPY copy_bias vss 1meg
 CCOPY copy_bias vss 0.2p

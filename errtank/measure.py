@@ -356,7 +356,7 @@ def startup(folder):
     """Time from the EN edge to 90% of the final tank swing and to 1.2 Vpp on both outputs."""
     wave = read_wave(folder / "startup.txt", ["vd", "outp", "outn", "en", "vdd", "tg", "icore",
                                               *[node + side for side in "pn" for node in BUFFER_NODES],
-                                              *VARACTOR_NODES])
+                                              *VARACTOR_NODES, "gp1", "gp2", "vr"])
     time = wave["time"]
     supply = float(np.median(wave["vdd"][-100:]))
     edges = rising_crossings(time, wave["en"], supply / 2)
@@ -380,6 +380,10 @@ def startup(folder):
     end = time > time[-1] - 20e-9
     _say("tail_gate_shift_mv", 1e3 * (wave["tg"][end].mean() - wave["tg"][before][-1]))
     _say("icore_end_ma", 1e3 * wave["icore"][end].mean())
+
+    # Core pfet gates at the end, against the bias VR that their filtered VB settles to
+    offsets = [wave[gate][end].mean() - wave["vr"][end].mean() for gate in ("gp1", "gp2")]
+    _say("gate_offset_mv", 1e3 * offsets[int(np.argmax(np.abs(offsets)))])
 
     # Oxide from the EN edge on
     say_enable_stress(wave, time >= edges[0], supply)

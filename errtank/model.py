@@ -22,9 +22,11 @@ THIRD_PROBE = 0.05                               # V, third-harmonic drive that 
 AMPLITUDES = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3)      # V, differential peak of the drive
 IBIAS = 100e-6
 PUSH = 0.05                                      # IBIAS step for the frequency pushing
-GATE_STEP = 0.5e-6                               # A into each core pfet gate, either sign, for its FM sensitivity
+GATE_STEP = 50e-9                                # A into each core pfet gate, either sign, for its FM sensitivity
 DRIVE_PERIODS, FOURIER_PERIODS = 12, 4
-DRIVE_STEP = 1e-12
+DRIVE_STEP = 2e-12
+DRIVE_ROWS = 800                                 # least rows of a drive record: 4.5 periods at DRIVE_STEP
+CHECK_STEP, ISF_STEP = 4e-12, 2e-12              # whole-VCO time steps: frequency only, and phase steps
 QUASI_STATIC = np.round(np.linspace(-1.3, 1.3, 27), 3)   # V, differential, for the core's noise
 OFFSET_HZ = 1e6
 OFFSETS = np.logspace(4, 7, 16)                  # 10 kHz to 10 MHz, 1 MHz among them
@@ -113,6 +115,14 @@ def split_top_level(text):
     return parts
 
 
+def tail_outputs(parts):
+    """Nodes of the tail inside the active part other than TAIL: the bias it hands to the core."""
+    for words in parts["active"]:
+        if _cell(words) == "errtank_tail":
+            return sorted(set(_element_nodes(words)) - set(PORTS["active"]))
+    raise ModelError("top level: no errtank_tail in the active part")
+
+
 def branch_library(text):
     """SPICE text of one subcircuit a part: model_spiral, model_varactor, model_bank, model_active, model_core."""
     parts = split_top_level(text)
@@ -122,9 +132,11 @@ def branch_library(text):
         out += [" ".join(words) for words in lines]
         out.append(".ends")
 
-    # The active part without its tail, fed by an ideal source at TAIL, for the core's own noise
+    # The active part without its tail, for the core's own noise: an ideal source feeds TAIL, and the
+    # tail's bias outputs are held at their operating point (parameters bias_NODE).
     out.append(f".subckt model_core {' '.join(PORTS['active'])}")
     out += [" ".join(words) for words in parts["active"] if _cell(words) != "errtank_tail"]
+    out += [f"VIDEAL{node} {node} VSS {{bias_{node.lower()}}}" for node in tail_outputs(parts)]
     out.append(".ends")
     return "\n".join(out) + "\n"
 
@@ -231,7 +243,7 @@ def measure_drive(folder, environment, name, instance, split, points, probes="")
     names = [line.split()[1] for line in probes.splitlines() if line.strip()]
     values, thirds, means = [], [], []
     for index, point in enumerate(points):
-        time, columns = read_columns(sub / f"drive{index}.txt", ["d"] + names, least=1000)
+        time, columns = read_columns(sub / f"drive{index}.txt", ["d"] + names, least=DRIVE_ROWS)
         values.append(drive_admittance(time, columns["d"], point["amp"]))
         thirds.append(phasor(time, columns["d"], 3 * F_REF, 3 * FOURIER_PERIODS))
         window = time >= time[-1] - FOURIER_PERIODS / F_REF
@@ -527,7 +539,7 @@ def fourier_eval(coefficients, thetas):
 NOISE_FREQUENCIES = (OFFSET_HZ, F_REF)
 
 
-def _active_noise_deck(environment, cell, bias_line):
+def _active_noise_deck(environment, cell, bias_line, bias_nodes=()):
     text = _header(f"Errtank model: {cell} noise across the tank, quasi-static", environment)
     text += (f".param vd=0\nVDD vdd 0 {{vdd}}\nxa tp tn vdd 0 vdd ib op on tl top {cell}\nVTAIL tl top 0\n{bias_line}\n"
              "xfp op 0 0 0 vdd vdd qp sky130_fd_sc_hd__dfxtp_1\n"
@@ -538,7 +550,10 @@ def _active_noise_deck(environment, cell, bias_line):
         lines += [f"alterparam vd={vd}", "reset",
                   f"noise v(isense) vd lin 2 {NOISE_FREQUENCIES[0]:.6g} {NOISE_FREQUENCIES[1]:.6g}",
                   "setplot previous", f"wrdata qs{index}.txt onoise_spectrum", "destroy all"]
-    lines += ["alterparam vd=0", "reset", "op", "let itail = i(vtail)", "echo tail_dc_a $&itail", "destroy all",
+    lines += ["alterparam vd=0", "reset", "op", "let itail = i(vtail)", "echo tail_dc_a $&itail"]
+    for node in bias_nodes:
+        lines += [f"let bias = v(xa.{node.lower()})", f"echo bias_dc_{node} $&bias"]
+    lines += ["destroy all",
               f"noise v(tsense) vd dec 5 {OFFSETS[0]:.6g} {OFFSETS[-1]:.6g}", "setplot previous",
               "wrdata tail.txt onoise_spectrum"]
     return text + _control(lines)
@@ -554,6 +569,17 @@ def _read_quasi_static(sub):
     return np.array(table)          # (voltages, [1 MHz, F_REF]) in A^2/Hz
 
 
+def _bias_voltages(log, nodes):
+    """{node: V} of the tail's bias outputs, each printed once by the noise deck."""
+    text, values = Path(log).read_text(errors="replace"), {}
+    for node in nodes:
+        found = re.findall(rf"^bias_dc_{node}\s+(\S+)", text, re.M)
+        if len(found) != 1:
+            raise ModelError(f"{log}: no operating point printed for {node}")
+        values[node] = float(found[0])
+    return values
+
+
 def _tail_current(log):
     found = re.findall(r"^tail_dc_a\s+(\S+)", Path(log).read_text(errors="replace"), re.M)
     if len(found) != 1:
@@ -565,15 +591,18 @@ def active_noise(folder, environment):
     """(densities with the real tail, with an ideal tail, tail current, (f, tail density into the core))."""
     sub = folder / "noise_active"
     sub.mkdir(exist_ok=True)
-    run_deck(sub, "noise_active", _active_noise_deck(environment, "model_active", f"IB ib 0 {IBIAS}"))
+    nodes = tail_outputs(split_top_level(TOP_LEVEL.read_text()))
+    run_deck(sub, "noise_active", _active_noise_deck(environment, "model_active", f"IB ib 0 {IBIAS}", nodes))
     real = _read_quasi_static(sub)
     itail = _tail_current(sub / "noise_active.log")
+    bias = _bias_voltages(sub / "noise_active.log", nodes)
     freq, columns = read_columns(sub / "tail.txt", ["onoise_spectrum"])
     tail = (freq, columns["onoise_spectrum"] ** 2)
 
     sub = folder / "noise_core"
     sub.mkdir(exist_ok=True)
-    run_deck(sub, "noise_core", _active_noise_deck(environment, "model_core", f"ITAIL vdd tl {itail:.6g}"))
+    params = "".join(f"\n.param bias_{node.lower()}={value:.6g}" for node, value in bias.items())
+    run_deck(sub, "noise_core", _active_noise_deck(environment, "model_core", f"ITAIL vdd tl {itail:.6g}{params}"))
     return real, _read_quasi_static(sub), itail, tail
 
 
@@ -615,12 +644,12 @@ def _vco_header(title, environment):
             f".include {FIXTURE}\n.param ibias={IBIAS} tune_r=10k\nVENIN enin 0 {{vdd}}\n")
 
 
-def _vco_run(sub, name, environment, band, tune, stop, injection=""):
+def _vco_run(sub, name, environment, band, tune, stop, injection="", step=ISF_STEP):
     """One transient of the whole VCO in its own ngspice run, so that each run draws the same start-up
     noise and a run with charge injected matches its reference up to the first injection."""
     text = _vco_header(f"Errtank model: the whole VCO, band {band}, VTUNE {tune} V", environment)
     text += f".param band={band} vtune={tune}\n{injection}\n"
-    run_deck(sub, name, text + _control(["save v(xvco.tp) v(xvco.tn)", f"tran 2p {stop:.6g} 0 2p",
+    run_deck(sub, name, text + _control(["save v(xvco.tp) v(xvco.tn)", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                                          "let vd = v(xvco.tp) - v(xvco.tn)", f"wrdata {name}.txt vd"]))
     wave = read_wave(sub / f"{name}.txt", ["vd"])
     return wave["time"], wave["vd"]
@@ -635,8 +664,8 @@ def vco_transients(folder, environment):
     records, times = {}, {}
     for band in BANDS:
         for tune in CHECK_TUNES:
-            stop = stop_isf if tune == ISF_TUNE else CHECK_STOP
-            records[band, tune, 0] = _vco_run(sub, f"vco_b{band}_v{tune}", environment, band, tune, stop)
+            stop, step = (stop_isf, ISF_STEP) if tune == ISF_TUNE else (CHECK_STOP, CHECK_STEP)
+            records[band, tune, 0] = _vco_run(sub, f"vco_b{band}_v{tune}", environment, band, tune, stop, step=step)
         time, vd = records[band, ISF_TUNE, 0]
         edges = rising_crossings(time, vd)
         settled = edges[edges > ISF_START - ISF_SPACING]

@@ -71,13 +71,9 @@ proc tap_ring {diffusion contact x1 y1 x2 y2} {
 # DEVICES
 set nunit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 4 guard 0 topc 1 botc 1]
 set punit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 0 topc 1 botc 1]
-set replica [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 0.15 nf 4 guard 1 topc 1 botc 1 \
-    viagl 100 viagr 100]
 set coupling [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 18 l 18]
 set bypass [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
 set gate_resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 45 guard 0]
-set mode_resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 42.5 guard 0]
-set sink_resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 32 guard 0]
 
 # CROSS-COUPLED ARRAYS
 # Each pair is 2 rows of 8 units (nf = 4, 5 um fingers): a dummy at each end and the two
@@ -264,27 +260,16 @@ place $bypass 0 11.66 90
 rect metal3 -13.2 18.0 -11.7 21.59
 rect metal3 11.7 18.0 13.2 21.59
 
-# BIAS RESISTORS
-# Gate resistors RB and common-mode resistors RCM stand in two mirrored columns; RCM is two
-# 42.5 um pieces in series, joined at the top.
+# GATE RESISTORS
+# RB stands in two mirrored columns, fed from the VB bus below them.
 foreach mirror {1 -1} {
     set orientation [expr {$mirror == 1 ? 0 : "h"}]
     place $gate_resistor [expr {-13.6 * $mirror}] 52.58 $orientation
-    place $mode_resistor [expr {-14.8 * $mirror}] 51.33 $orientation
-    place $mode_resistor [expr {-16.0 * $mirror}] 51.33 $orientation
-    set join_x [lsort -real [list [expr {-16.295 * $mirror}] [expr {-14.505 * $mirror}]]]
-    rect metal1 [lindex $join_x 0] 72.525 [lindex $join_x 1] 74.63
 }
 
-# RS: two 32 um pieces under the bias buses, joined at the right
-place $sink_resistor 0 24.4 90
-place $sink_resistor 0 25.23 90
-rect metal1 15.945 24.15 18.05 25.48
-
 # BIAS ROW
-# Buses in metal2 under the resistor columns: CM, then VB. RS hangs below them, VSS comes up
-# from the bypass capacitor's bottom plate to the nfet tap ring in two metal3 straps.
-rect metal2 -16.3 26.3 16.3 26.8
+# The VB bus runs in metal2 under the resistor columns; VSS comes up from the bypass
+# capacitor's bottom plate to the nfet tap ring in two metal3 straps.
 rect metal2 -17.5 27.1 13.9 27.6
 foreach mirror {1 -1} {
     set strap_x [lsort -real [list [expr {7.5 * $mirror}] [expr {9.5 * $mirror}]]]
@@ -304,13 +289,6 @@ foreach mirror {1 -1} {
     set x [expr {-13.6 * $mirror}]
     rect metal1 [expr {$x - 0.2}] 27.1 [expr {$x + 0.2}] 28.1
     via1 [expr {$x - 0.13}] 27.22 [expr {$x + 0.13}] 27.48
-    set x [expr {-16.0 * $mirror}]
-    rect metal1 [expr {$x - 0.2}] 26.3 [expr {$x + 0.2}] 28.1
-    via1 [expr {$x - 0.13}] 26.42 [expr {$x + 0.13}] 26.68
-    set x [expr {-14.8 * $mirror}]
-    via1 [expr {$x - 0.13}] 28.4 [expr {$x + 0.13}] 29.8
-    via2 [expr {$x - 0.14}] 28.4 [expr {$x + 0.14}] 29.8
-    via3 [expr {$x - 0.16}] 28.4 [expr {$x + 0.16}] 29.8
 
     # RB to gate collector
     set x [expr {-13.6 * $mirror}]
@@ -320,39 +298,6 @@ foreach mirror {1 -1} {
     set via_x [lsort -real [list [expr {-12.55 * $mirror}] [expr {-11.85 * $mirror}]]]
     via2 [lindex $via_x 0] 75.4 [lindex $via_x 1] 76.7
 }
-
-# RS ends
-rect metal1 -17.5 24.98 -16.9 27.6
-via1 -17.33 27.22 -17.07 27.48
-via1 -17.6 24.27 -17.0 24.53
-rect metal2 -17.7 23.3 -16.9 24.57
-rect metal2 -17.7 23.3 -7.5 23.9
-via2 -9.3 23.46 -7.7 23.74
-
-# MR diode
-set mr_y 36.5
-place $replica 0 $mr_y
-foreach sign {1 -1} {
-    set bar [lsort -real [list [expr {$mr_y + 5.205 * $sign}] [expr {$mr_y + 5.435 * $sign}]]]
-    rect metal1 -0.885 [lindex $bar 0] 0.885 [lindex $bar 1]
-    set gap [lsort -real [list [expr {$mr_y + 5.0 * $sign}] [expr {$mr_y + 5.205 * $sign}]]]
-    foreach x {-0.48 0.48} {
-        rect metal1 [expr {$x - 0.115}] [lindex $gap 0] [expr {$x + 0.115}] [lindex $gap 1]
-    }
-}
-rect metal2 -1.7 [expr {$mr_y - 1.0}] 1.7 [expr {$mr_y + 1.0}]
-foreach x {-0.96 0 0.96} {
-    rect metal1 [expr {$x - 0.17}] [expr {$mr_y - 0.94}] [expr {$x + 0.17}] [expr {$mr_y + 0.94}]
-    via1 [expr {$x - 0.13}] [expr {$mr_y - 0.9}] [expr {$x + 0.13}] [expr {$mr_y + 0.9}]
-}
-foreach x {-1.53 1.53} {
-    rect metal1 [expr {$x - 0.17}] 26.3 [expr {$x + 0.17}] [expr {$mr_y - 5.7}]
-    rect metal1 [expr {$x - 0.17}] [expr {$mr_y - 0.94}] [expr {$x + 0.17}] [expr {$mr_y + 0.94}]
-    via1 [expr {$x - 0.13}] [expr {$mr_y - 0.9}] [expr {$x + 0.13}] [expr {$mr_y + 0.9}]
-    via1 [expr {$x - 0.13}] 26.42 [expr {$x + 0.13}] 26.68
-}
-rect metal1 -0.2 27.1 0.2 [expr {$mr_y - 5.205}]
-via1 -0.13 27.22 0.13 27.48
 
 # TOP FEED
 rect metal2 -11.4 82.1 11.4 83.1
@@ -368,6 +313,7 @@ foreach {name layer x1 y1 x2 y2} {
     TP metal4 -15.4 83.0 -9.0 84.0
     TN metal4 9.0 83.0 15.4 84.0
     VSS metal3 -3.0 0 3.0 1.0
+    VB metal2 -17.5 27.1 -16.9 27.6
 } {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer

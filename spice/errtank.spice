@@ -5,8 +5,8 @@
 .subckt errtank VDD VSS EN BAND VTUNE IBIAS OUTP OUTN
 
 * BIAS AND CORE
-xtail VDD IBIAS EN TOP VSS errtank_tail
-xcore VDD TOP TP TN VSS errtank_core
+xtail VDD IBIAS EN TOP VB VSS errtank_tail
+xcore VDD TOP TP TN VB VSS errtank_core
 
 * TANK
 * The core's drains are the hub; the spiral, varactors, bank and buffers hang off it on met4.
@@ -34,6 +34,7 @@ CWTNB TNB VSS 10f
 CWTPL TPL VSS 5f
 CWTNL TNL VSS 5f
 CWTOP TOP VSS 10f
+CWVB VB VSS 10f
 CWOUTP OUTP VSS 5f
 CWOUTN OUTN VSS 5f
 

@@ -252,18 +252,21 @@ def test_startup_time_from_the_enable_edge(tmp_path, capsys):
     value = 1.2 * grown * np.sin(2 * math.pi * 2.44e9 * time)
     outputs = 0.9 + 0.9 * np.clip(3 * value, -1, 1)
     flat = np.ones_like(time)
+    ripple = 0.4 * np.sin(2 * math.pi * 2.5e9 * time)     # 50 whole cycles in the last 20 ns
     write_wave(tmp_path / "startup.txt", time, vd=value, outp=outputs, outn=1.8 - outputs,
                en=np.where(time > edge, 1.8, 0.0), vdd=1.8 * flat, tg=0.6 * flat, icore=2e-3 * flat,
                gatep=0.9 + 0.5 * value, headp=1.8 * flat, middlep=0.9 * flat, footp=0 * flat,
                gaten=0.9 - 0.5 * value, headn=1.8 * flat, middlen=0.9 * flat, footn=0 * flat,
                vtune=0.9 * flat, ga1=0.3 * value, gc1=0.54 + 0.3 * value, ga2=-0.3 * value,
-               gc2=0.54 - 0.3 * value)
+               gc2=0.54 - 0.3 * value, gp1=0.15 - ripple, gp2=0.145 + ripple, vr=0.148 * flat)
     measure.startup(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["tank_ns"] == pytest.approx(1e9 * math.log(10) / rate, abs=0.5)
     assert 0 < found["out_ns"] < found["tank_ns"]
     assert found["tail_gate_shift_mv"] == pytest.approx(0, abs=1e-6)
     assert found["icore_end_ma"] == pytest.approx(2.0, rel=1e-3)
+    # the gates' mean over the last 20 ns: GP2 sits 3 mV under VR, GP1 2 mV over
+    assert found["gate_offset_mv"] == pytest.approx(-3.0, abs=0.1)
     # the buffer gate reaches 0.9 + 0.6 V, 0.3 V from its head at 1.8 V and 1.5 V above VSS
     assert found["buffer_gate_max_v"] == pytest.approx(1.5, abs=0.01)
     # segment C's gate, 0.54 - 0.36 V at its trough, against its well on VDD

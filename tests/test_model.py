@@ -152,6 +152,20 @@ def test_tail_current_must_be_printed_once(tmp_path, printed):
         model._tail_current(log)
 
 
+def test_bias_voltages_are_read_by_node(tmp_path):
+    log = tmp_path / "noise.log"
+    log.write_text("Circuit: noise\nbias_dc_VB 1.68e-01\nbias_dc_VX -2.0e-03\n")
+    assert model._bias_voltages(log, ["VX", "VB"]) == {"VX": -2.0e-3, "VB": 0.168}
+
+
+@pytest.mark.parametrize("printed", ["", "bias_dc_VB 0.1\nbias_dc_VB 0.2\n", "bias_dc_VBX 0.1\n"])
+def test_bias_voltage_must_be_printed_once(tmp_path, printed):
+    log = tmp_path / "noise.log"
+    log.write_text(printed)
+    with pytest.raises(model.ModelError, match="VB"):
+        model._bias_voltages(log, ["VB"])
+
+
 def test_tail_current_is_read_as_a_magnitude(tmp_path):
     log = tmp_path / "noise_active.log"
     log.write_text("Circuit: noise\ntail_dc_a -2.15e-03\nDone\n")
@@ -461,7 +475,14 @@ def test_core_subcircuit_has_no_tail():
     active, core = library["model_active"], library["model_core"]
     assert core["ports"] == active["ports"] == list(model.PORTS["active"])
     assert not any(words[-1] == "errtank_tail" for words in core["lines"])
-    assert core["lines"] == [words for words in active["lines"] if words[-1] != "errtank_tail"]
+    held = [words for words in core["lines"] if words[0].startswith("VIDEAL")]
+    assert [words for words in core["lines"] if words not in held] == [
+        words for words in active["lines"] if words[-1] != "errtank_tail"]
+
+    # The tail's bias outputs are held at a parameter each
+    outputs = model.tail_outputs(model.split_top_level(model.TOP_LEVEL.read_text()))
+    assert outputs and "TAIL" not in outputs
+    assert held == [[f"VIDEAL{node}", node, "VSS", f"{{bias_{node.lower()}}}"] for node in outputs]
     for part in TANK_CELLS:
         assert library[f"model_{part}"]["ports"] == list(model.PORTS[part])
 

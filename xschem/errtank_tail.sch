@@ -26,7 +26,8 @@ C {iopin.sym} -380 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -300 0 0 {name=p2 lab=IBIAS}
 C {iopin.sym} -380 -260 0 0 {name=p3 lab=EN}
 C {iopin.sym} -380 -220 0 0 {name=p4 lab=TOP}
-C {iopin.sym} -380 -180 0 0 {name=p5 lab=VSS}
+C {iopin.sym} -380 -180 0 0 {name=p5 lab=VB}
+C {iopin.sym} -380 -140 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -200 0 0 {name=MD L=1 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,3 +162,66 @@ C {lab_pin.sym} 1160 470 0 0 {name=l90 lab=END}
 C {lab_pin.sym} 1120 500 0 0 {name=l91 lab=ENB}
 C {lab_pin.sym} 1160 530 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 1160 500 0 0 {name=l93 lab=VSS}
+T {PFET GATE BIAS} 2000 -400 0 0 0.4 0.4 {}
+T {A copy of the core's common mode (MXN, an nfet of the pair's length at
+about 1 uA/um) and one short pfet threshold under it (MRP, like the pair,
+in deep weak inversion) give VR, where the core's pfet gates must sit: high
+enough at ss_hot for the pairs to stay saturated, near VSS at the cold
+corners. It reads no tank node, so its level is the same at the operating
+point and under oscillation. MSK mirrors MXN as MRP's sink; near VSS it is
+in triode and holds VR at a few kOhm, so that VR can take back the charge
+that the gates dump on VB at enable within the hold} 2000 -360 0 0 0.25 0.25 {}
+T {64/1 um: 80 uA from the filtered tail gate} 2000 -200 0 0 0.25 0.25 {}
+T {VB FILTER} 2000 200 0 0 0.4 0.4 {}
+T {700 um of high-po (about 700 kOhm) and 20 pF: pole near 11 kHz, so at
+1 MHz VB carries under 2 nV/rtHz and the gates' bias noise is that of
+the core's own gate resistors. The HOLD switch shorts the resistor while
+EN = 0 and for about 200 ns after EN rises, so the filter follows VR at
+enable and takes the gates' common-mode step at start-up} 2000 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -120 0 0 {name=MVX L=1 W=64 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2060 -150 0 0 {name=lMVXd lab=VDD}
+C {lab_pin.sym} 2020 -120 0 0 {name=lMVXg lab=TG}
+C {lab_pin.sym} 2060 -90 0 0 {name=lMVXs lab=X}
+C {lab_pin.sym} 2060 -120 0 0 {name=lMVXb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 60 0 0 {name=MXN L=0.15 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2060 30 0 0 {name=lMXNd lab=X}
+C {lab_pin.sym} 2020 60 0 0 {name=lMXNg lab=X}
+C {lab_pin.sym} 2060 90 0 0 {name=lMXNs lab=VSS}
+C {lab_pin.sym} 2060 60 0 0 {name=lMXNb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 -20 0 0 {name=MRP L=0.15 W=480 nf=48 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2260 -50 0 0 {name=lMRPd lab=X}
+C {lab_pin.sym} 2220 -20 0 0 {name=lMRPg lab=VR}
+C {lab_pin.sym} 2260 10 0 0 {name=lMRPs lab=VR}
+C {lab_pin.sym} 2260 -20 0 0 {name=lMRPb lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 60 0 0 {name=MSK L=0.15 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2460 30 0 0 {name=lMSKd lab=VR}
+C {lab_pin.sym} 2420 60 0 0 {name=lMSKg lab=X}
+C {lab_pin.sym} 2460 90 0 0 {name=lMSKs lab=VSS}
+C {lab_pin.sym} 2460 60 0 0 {name=lMSKb lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2040 420 0 0 {name=RVB W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 390 0 0 {name=lRVBa lab=VR}
+C {lab_pin.sym} 2040 450 0 0 {name=lRVBb lab=VB}
+C {lab_pin.sym} 2020 420 0 0 {name=lRVBs lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 420 0 0 {name=CVB model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X m=11}
+C {lab_pin.sym} 2240 390 0 0 {name=lCVBa lab=VB}
+C {lab_pin.sym} 2240 450 0 0 {name=lCVBb lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 420 0 0 {name=MBV L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2460 390 0 0 {name=lMBVd lab=VR}
+C {lab_pin.sym} 2420 420 0 0 {name=lMBVg lab=HOLD}
+C {lab_pin.sym} 2460 450 0 0 {name=lMBVs lab=VB}
+C {lab_pin.sym} 2460 420 0 0 {name=lMBVb lab=VSS}
