@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' scripts run as python3, so the project's own environment comes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout sim tuning startup signoff crossings test clean
+.PHONY: all venv netlist layout extract sim tuning startup signoff crossings test clean
 
 all: sim
 
@@ -37,18 +37,30 @@ build/layout/%.mag: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath $<) </dev/null >$*.magic.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/$*.magic.log; echo "magic wrote no $@"; exit 1; }
 
+# Magic's extraction of each drawn block (capacitance only, flattened), then its parallel fingers as one
+# device each: the netlist that signoff/errtank.toml simulates. The blocks' own configurations check
+# their layouts against the schematics; a planted layout fault must reach the simulation here.
+extract: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.mag build/netlist/%.spice layout/extract.tcl errtank/fingers.py
+	@mkdir -p $(@D) build/own
+	rm -f $@
+	cd build/layout && CELL=$* OUT=../own/$*.spice magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(abspath layout/extract.tcl) </dev/null >../own/$*.log 2>&1
+	@test -f build/own/$*.spice || { tail -20 build/own/$*.log; echo "magic wrote no build/own/$*.spice"; exit 1; }
+	python3 -m errtank.fingers build/own/$*.spice $@ build/netlist/$*.spice
+
 # The whole VCO at one corner without mismatch samples: steady oscillation, then start-up.
-sim: venv netlist
+sim: venv netlist extract
 	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0
 	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
 
-tuning: venv netlist
+tuning: venv netlist extract
 	signoff sim $(CONFIG) tuning --corner $(CORNER) --samples 0
 
-startup: venv netlist
+startup: venv netlist extract
 	signoff sim $(CONFIG) startup --corner $(CORNER) --samples 0
 
-signoff: venv netlist layout
+signoff: venv netlist layout extract
 	signoff run $(CONFIG)
 
 # Transistors of one corner with passives of the other, outside CI: logs in build/crossings/.

@@ -26,11 +26,15 @@ RBIAS ibias vss 1meg
 CBIAS ibias vss 0.2p
 
 * DIVIDER FLIP-FLOPS AND WIRE
-xflopp outp vss vss vss vdd vdd qp sky130_fd_sc_hd__dfxtp_1
-xflopn outn vss vss vss vdd vdd qn sky130_fd_sc_hd__dfxtp_1
+* Each output clocks a dfxtp_1 wired as a toggle (D from Q through an inv_1), the first stage of a divider.
+xflopp outp dp vss vss vdd vdd qp sky130_fd_sc_hd__dfxtp_1
+xinvp qp vss vss vdd vdd dp sky130_fd_sc_hd__inv_1
+xflopn outn dn vss vss vdd vdd qn sky130_fd_sc_hd__dfxtp_1
+xinvn qn vss vss vdd vdd dn sky130_fd_sc_hd__inv_1
 CWIREP outp vss 10f
 CWIREN outn vss 10f
 
 * START-UP KICK
-* Tank thermal noise: 6 pA/rtHz for 470 Ohm over the 50 GHz bandwidth of 10 ps samples.
+* Tank thermal noise: 6 pA/rtHz for 470 Ohm over the 50 GHz bandwidth of 10 ps samples. Each sample
+* is a breakpoint: the benches step at most 4 ps, since at 5 ps the steps fall to 2 ps on average.
 IKICK xvco.tp xvco.tn dc 0 trrandom(2 10p 0 1.3u 0)

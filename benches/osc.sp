@@ -8,8 +8,8 @@ VENIN enin 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xvco.tp) v(xvco.tn) outp outn i(vsupply) @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id] xvco.top xvco.xtail.td xvco.xbank.sw1 xvco.xbank.sw2 vdd ibias vtune xvco.xvar.ga1 xvco.xvar.gc1 xvco.xvar.ga2 xvco.xvar.gc2 xvco.xcore.gp1 xvco.xcore.gp2
-tran 4p 80n 40n 4p
+save v(xvco.tp) v(xvco.tn) outp outn i(vsupply) @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id] xvco.top xvco.xtail.td xvco.xbank.sw1 xvco.xbank.sw2 vdd ibias vtune xvco.xvar.ga1 xvco.xvar.gc1 xvco.xvar.ga2 xvco.xvar.gc2 xvco.xcore.gp1 xvco.xcore.gp2 qp qn
+tran 4p 60n 30n 4p
 let vd = v(xvco.tp) - v(xvco.tn)
 let idd = -i(vsupply)
 let icore = @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]
@@ -25,6 +25,6 @@ let ga2 = v(xvco.xvar.ga2)
 let gc2 = v(xvco.xvar.gc2)
 let gp1 = v(xvco.xcore.gp1)
 let gp2 = v(xvco.xcore.gp2)
-wrdata osc.txt vd outp outn idd icore top td sw1 sw2 vdd ibias vtune tp tn ga1 gc1 ga2 gc2 gp1 gp2
+wrdata osc.txt vd outp outn idd icore top td sw1 sw2 vdd ibias vtune tp tn ga1 gc1 ga2 gc2 gp1 gp2 qp qn
 .endc
 .end

@@ -3,7 +3,7 @@ Errtank start-up from the EN edge
 .include ../spice/errtank.spice
 .include fixture.spice
 .param band=0 vtune=0.9 ibias=100u tune_r=10k
-.param tstop=300n tmax=5p
+.param tstop=300n tmax=4p
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 
@@ -18,7 +18,7 @@ save v(xvco.tp) v(xvco.tn) outp outn en vdd xvco.xtail.tg @m.xvco.xtail.xms.msky
 + xvco.xbufn.gate xvco.xbufn.head xvco.xbufn.middle xvco.xbufn.first_foot
 + vtune xvco.xvar.ga1 xvco.xvar.gc1 xvco.xvar.ga2 xvco.xvar.gc2
 + xvco.xcore.gp1 xvco.xcore.gp2 xvco.xtail.vr
-tran 2p $&tstop 0 $&tmax
+tran 4p $&tstop 0 $&tmax
 let vd = v(xvco.tp) - v(xvco.tn)
 let tg = v(xvco.xtail.tg)
 let icore = @m.xvco.xtail.xms.msky130_fd_pr__pfet_01v8[id]

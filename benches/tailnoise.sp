@@ -20,6 +20,9 @@ HSENSE sense 0 VSENSE 1
 * TOP IMPEDANCE PROBE
 IPROBE 0 xvco.top dc 0 ac 0
 
+* ngspice's KLU solver, which the sign-off sets for the transients, has no noise analysis.
+.option sparse
+
 .control
 set num_threads=1
 

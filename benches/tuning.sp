@@ -32,6 +32,8 @@ foreach band 0 1
     alterparam band=$band
     alterparam tune_r=10k
     reset
+    * the sign-off's KLU solver, which the ramps use, has no noise analysis
+    option sparse
     alter @vtunesrc[pwl] = [ 0 $tune 1 $tune ]
     foreach node vtune xvco.xvar.ga1 xvco.xvar.gc1 xvco.xvar.ga2 xvco.xvar.gc2 xvco.xvar.bc
       noise v($node) vtunesrc lin 1 1meg 1meg

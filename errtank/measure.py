@@ -305,9 +305,10 @@ def tuning(folder, bands=(0, 1)):
 
 
 def osc(folder):
-    """Steady-state swings, supply and core current, and the bias points of the tail and bank."""
+    """Steady-state swings, supply and core current, the bias points of the tail and bank, and whether the
+    toggle flip-flops on the outputs divide by two."""
     wave = read_wave(folder / "osc.txt", ["vd", "outp", "outn", "idd", "icore", "top", "td", "sw1", "sw2", "vdd", "ibias",
-                                          "vtune", "tp", "tn", "ga1", "gc1", "ga2", "gc2", "gp1", "gp2"])
+                                          "vtune", "tp", "tn", "ga1", "gc1", "ga2", "gc2", "gp1", "gp2", "qp", "qn"])
     time = wave["time"]
     try:
         first, last, window = settled_window(time, wave["vd"])
@@ -351,6 +352,12 @@ def osc(folder):
     _say("pair_oxide_pct", 100 * max(trace.max() for trace in pair) / rating)
     _say("bank_node_max_pct", 100 * switch_nodes.max() / rating)
 
+    # The toggle flip-flops on the outputs
+    say_division(wave)
+
+
+LATE_AFTER_EN = 290e-9    # least record past the EN edge for the start-up bench's bias figures
+
 
 def startup(folder):
     """Time from the EN edge to 90% of the final tank swing and to 1.2 Vpp on both outputs."""
@@ -375,18 +382,24 @@ def startup(folder):
         return
     _say("out_ns", 1e9 * max(out))
 
-    # Tail bias after the edge, against its level just before EN
+    # Oxide from the EN edge on
+    say_enable_stress(wave, time >= edges[0], supply)
+
+    # The biases over the last 20 ns, once the bypass hold (about 200 ns) has ended. The mismatch runs
+    # stop at 100 ns, since their row reads the start-up time alone, and print no bias figures.
+    if time[-1] - edges[0] < LATE_AFTER_EN:
+        print(f"the record ends {1e9 * (time[-1] - edges[0]):.0f} ns after EN: no bias figures", file=sys.stderr)
+        return
     before = time < edges[0]
     end = time > time[-1] - 20e-9
+
+    # Tail bias against its level just before EN
     _say("tail_gate_shift_mv", 1e3 * (wave["tg"][end].mean() - wave["tg"][before][-1]))
     _say("icore_end_ma", 1e3 * wave["icore"][end].mean())
 
-    # Core pfet gates at the end, against the bias VR that their filtered VB settles to
+    # Core pfet gates against the bias VR that their filtered VB settles to
     offsets = [wave[gate][end].mean() - wave["vr"][end].mean() for gate in ("gp1", "gp2")]
     _say("gate_offset_mv", 1e3 * offsets[int(np.argmax(np.abs(offsets)))])
-
-    # Oxide from the EN edge on
-    say_enable_stress(wave, time >= edges[0], supply)
 
 
 def entoggle(folder):
@@ -419,27 +432,29 @@ def entoggle(folder):
     say_enable_stress(wave, time >= rises[0], supply)
 
 
+BAND_FALL = 40e-9           # the band-change bench's first BAND edge
+
+
 def bandswitch(folder):
     """Lowest and highest bank switch node while BAND changes under oscillation."""
     wave = read_wave(folder / "bandswitch.txt", ["vd", "sw1", "sw2", "band"])
     time = wave["time"]
     edges, swings = cycle_swings(time, wave["vd"])
     running = edges[1:][swings > FLOOR_VPP]
-    if len(running) == 0 or running[0] > 140e-9:
+    if len(running) == 0 or running[0] > BAND_FALL - 10e-9:
         raise MeasureError("the tank does not swing before BAND changes")
-    after = time >= 140e-9
+    after = time >= BAND_FALL - 10e-9
     nodes = np.concatenate([wave["sw1"][after], wave["sw2"][after]])
     _say("bank_node_min_v", nodes.min())
     _say("bank_node_max_v", nodes.max())
-    late = edges[1:] > 400e-9
+    late = edges[1:] > time[-1] - 30e-9
     if not np.any(late) or swings[late].min() < FLOOR_VPP:
         raise MeasureError("the tank stops after the band changes")
     _say("tank_vpp_end", float(swings[late].mean()))
 
 
-def divider(folder):
-    """Whether each output, clocking a toggle flip-flop, is divided by exactly two."""
-    wave = read_wave(folder / "divider.txt", ["outp", "outn", "qp", "qn", "vdd"])
+def say_division(wave):
+    """Whether each output, clocking its toggle flip-flop, is divided by exactly two over the last 30 ns."""
     time = wave["time"]
     supply = float(np.median(wave["vdd"]))
     late = time[-1] - 30e-9
@@ -452,7 +467,8 @@ def divider(folder):
             raise MeasureError(f"{out} clocks {len(clocks)} times in the last 30 ns")
         ratio = len(toggles) / len(clocks)
         _say(f"ratio_{q}", ratio)
-        verdicts.append(abs(ratio - 0.5) <= 1 / len(clocks))
+        # the window's ends may cut one toggle more or less than half the clocks
+        verdicts.append(abs(len(toggles) - len(clocks) / 2) <= 1)
     _say("divides", int(all(verdicts)))
 
 
@@ -481,8 +497,8 @@ def varcv(folder, carrier=2.44e9):
          / float(np.max(np.abs(steps))))
 
 
-BENCHES = {"varcv": varcv, "tuning": tuning, "osc": osc, "startup": startup, "entoggle": entoggle, "bandswitch": bandswitch,
-           "divider": divider}
+BENCHES = {"varcv": varcv, "tuning": tuning, "osc": osc, "startup": startup, "entoggle": entoggle,
+           "bandswitch": bandswitch}
 
 
 def main(argv=None):

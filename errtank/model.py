@@ -26,7 +26,7 @@ GATE_STEP = 50e-9                                # A into each core pfet gate, e
 DRIVE_PERIODS, FOURIER_PERIODS = 12, 4
 DRIVE_STEP = 2e-12
 DRIVE_ROWS = 800                                 # least rows of a drive record: 4.5 periods at DRIVE_STEP
-CHECK_STEP, ISF_STEP = 4e-12, 2e-12              # whole-VCO time steps: frequency only, and phase steps
+CHECK_STEP, ISF_STEP = 4e-12, 4e-12              # whole-VCO time steps (2 ps steps moved the ISF by 2% at most)
 QUASI_STATIC = np.round(np.linspace(-1.3, 1.3, 27), 3)   # V, differential, for the core's noise
 OFFSET_HZ = 1e6
 OFFSETS = np.logspace(4, 7, 16)                  # 10 kHz to 10 MHz, 1 MHz among them
@@ -35,7 +35,7 @@ CHECK_TUNES = (0.2, 0.9, 1.6)
 ISF_TUNE = 0.9
 ISF_PHASES = 12
 ISF_CHARGE = 10e-15                              # C, about 1% of the tank's charge swing
-ISF_START, ISF_SPACING, ISF_WIDTH = 30e-9, 5e-9, 10e-12
+ISF_START, ISF_SPACING, ISF_WIDTH = 30e-9, 4e-9, 10e-12
 ISF_SETTLE = 1.5e-9                             # amplitude settling after an injection
 CHECK_STOP = 60e-9
 BANDS = (0, 1)
@@ -451,7 +451,7 @@ def worst_band(figures):
 
 
 # IMPULSE SENSITIVITY
-# h(theta) from the whole VCO: a charge of ISF_CHARGE injected across TP and TN at twelve phases, 5 ns
+# h(theta) from the whole VCO: a charge of ISF_CHARGE injected across TP and TN at twelve phases, 4 ns
 # apart, against the same run without it; theta is the phase of the differential voltage a cos(theta)
 # at each injection.
 
@@ -539,8 +539,12 @@ def fourier_eval(coefficients, thetas):
 NOISE_FREQUENCIES = (OFFSET_HZ, F_REF)
 
 
+# ngspice's KLU solver, which the transients use, has no noise analysis.
+SPARSE = ".option sparse\n"
+
+
 def _active_noise_deck(environment, cell, bias_line, bias_nodes=()):
-    text = _header(f"Errtank model: {cell} noise across the tank, quasi-static", environment)
+    text = _header(f"Errtank model: {cell} noise across the tank, quasi-static", environment) + SPARSE
     text += (f".param vd=0\nVDD vdd 0 {{vdd}}\nxa tp tn vdd 0 vdd ib op on tl top {cell}\nVTAIL tl top 0\n{bias_line}\n"
              "xfp op 0 0 0 vdd vdd qp sky130_fd_sc_hd__dfxtp_1\n"
              "xfn on 0 0 0 vdd vdd qn sky130_fd_sc_hd__dfxtp_1\nCWP op 0 10f\nCWN on 0 10f\n"
@@ -616,7 +620,7 @@ def control_noise(folder, environment):
     sub = folder / "noise_control"
     sub.mkdir(exist_ok=True)
     nodes = NOISE_NODES + (CORE_GATES,)
-    text = _vco_header("Errtank model: noise at the tuning nodes at the operating point", environment)
+    text = _vco_header("Errtank model: noise at the tuning nodes at the operating point", environment) + SPARSE
     text += ".param band=0 vtune=0.9\n" + CORE_GATES_SENSE
     lines = []
     for band in BANDS:

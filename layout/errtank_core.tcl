@@ -320,4 +320,14 @@ foreach {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Internal net names for the benches' probes, each on metal1 at a corner of its net, so that the
+# project's own extraction (layout/extract.tcl) carries them
+foreach {name x y} {
+    gp2 -13.77 75.36
+    gp1 -7.385 66.665
+} {
+    box values ${x}um ${y}um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    label $name c metal1
+}
+
 writeall force

@@ -334,5 +334,18 @@ pin VSS metal2 -$edge [expr {$bus_bottom(VSS) + 0.2}] [expr {-$edge + 0.5}] [exp
 
 select top cell
 puts "errtank_var bounding box [box values]"
+# Internal net names for the benches' probes, each on metal1 at a corner of its net, so that the
+# project's own extraction (layout/extract.tcl) carries them
+foreach {name x y} {
+    ga1 -14.175 0.025
+    ga2 1.53 0.025
+    gc1 -32.2 0.025
+    gc2 17.73 0.025
+    bc -53.31 -23.85
+} {
+    box values ${x}um ${y}um [expr {$x + 0.01}]um [expr {$y + 0.01}]um
+    label $name c metal1
+}
+
 writeall force
 quit -noprompt

@@ -213,13 +213,16 @@ def test_osc_figures_of_a_known_record(tmp_path, capsys):
     time, value = sine(2.44e9, 0.9)
     side = value / 2
     flat = np.ones_like(time)
+    # the toggle flip-flops' outputs at half the rate, rising a quarter period after the clock
+    halved = 0.9 + 0.9 * np.sign(np.sin(math.pi * 2.44e9 * time - math.pi / 4))
     write_wave(tmp_path / "osc.txt", time, vd=value, outp=0.9 + 0.8 * np.sign(value), outn=0.9 - 0.8 * np.sign(value),
                idd=2.5e-3 * flat, icore=2.0e-3 * flat, top=1.2 * flat, td=1.25 * flat, sw1=0.9 + 0.4 * side,
                sw2=0.9 - 0.4 * side, vdd=1.8 * flat, ibias=0.6 * flat, vtune=1.6 * flat, tp=0.7 + side, tn=0.7 - side,
                ga1=-0.6 * side, gc1=0.54 - 0.6 * side, ga2=0.6 * side, gc2=0.54 + 0.6 * side,
-               gp1=0.1 - 0.8 * side, gp2=0.1 + 0.8 * side)
+               gp1=0.1 - 0.8 * side, gp2=0.1 + 0.8 * side, qp=halved, qn=1.8 - halved)
     measure.osc(tmp_path)
     found = figures(capsys.readouterr().out)
+    assert found["divides"] == 1
     assert found["f_ghz"] == pytest.approx(2.44, rel=1e-4)
     assert found["tank_vpp"] == pytest.approx(1.8, rel=0.01)
     assert found["out_vpp"] == pytest.approx(1.6, rel=0.01)
@@ -234,12 +237,27 @@ def test_osc_figures_of_a_known_record(tmp_path, capsys):
     assert found["varactor_oxide_pct"] == pytest.approx(100 * 1.87 / 1.95, abs=0.5)
 
 
+def test_osc_reads_a_flip_flop_that_does_not_toggle(tmp_path, capsys):
+    time, value = sine(2.44e9, 0.9)
+    flat = np.ones_like(time)
+    halved = 0.9 + 0.9 * np.sign(np.sin(math.pi * 2.44e9 * time - math.pi / 4))
+    columns = dict(vd=value, outp=0.9 + 0.8 * np.sign(value), outn=0.9 - 0.8 * np.sign(value), idd=flat, icore=flat,
+                   top=flat, td=flat, sw1=flat, sw2=flat, vdd=1.8 * flat, ibias=flat, vtune=flat, tp=flat, tn=flat,
+                   ga1=flat, gc1=flat, ga2=flat, gc2=flat, gp1=flat, gp2=flat, qp=halved, qn=0 * flat)
+    write_wave(tmp_path / "osc.txt", time, **columns)
+    measure.osc(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["ratio_qp"] == pytest.approx(0.5, abs=0.02)
+    assert found["ratio_qn"] == 0
+    assert found["divides"] == 0
+
+
 def test_osc_prints_nothing_for_a_dead_tank(tmp_path, capsys):
     time, value = sine(2.44e9, 0.01)
     flat = np.ones_like(time)
     columns = dict(vd=value, outp=flat, outn=flat, idd=flat, icore=flat, top=flat, td=flat, sw1=flat, sw2=flat,
                    vdd=1.8 * flat, ibias=flat, vtune=flat, tp=flat, tn=flat, ga1=flat, gc1=flat, ga2=flat, gc2=flat,
-                   gp1=flat, gp2=flat)
+                   gp1=flat, gp2=flat, qp=flat, qn=flat)
     write_wave(tmp_path / "osc.txt", time, **columns)
     measure.osc(tmp_path)
     assert figures(capsys.readouterr().out) == {}
@@ -247,7 +265,7 @@ def test_osc_prints_nothing_for_a_dead_tank(tmp_path, capsys):
 
 def test_startup_time_from_the_enable_edge(tmp_path, capsys):
     rate, edge = 1 / 4e-9, 20e-9
-    time = np.arange(0, 150e-9, 2e-12)
+    time = np.arange(0, 320e-9, 2e-12)
     grown = np.where(time > edge, 1 - np.exp(-rate * (time - edge)), 0.0)
     value = 1.2 * grown * np.sin(2 * math.pi * 2.44e9 * time)
     outputs = 0.9 + 0.9 * np.clip(3 * value, -1, 1)
@@ -271,6 +289,20 @@ def test_startup_time_from_the_enable_edge(tmp_path, capsys):
     assert found["buffer_gate_max_v"] == pytest.approx(1.5, abs=0.01)
     # segment C's gate, 0.54 - 0.36 V at its trough, against its well on VDD
     assert found["varactor_oxide_pct"] == pytest.approx(100 * (1.8 - 0.18) / 1.95, abs=0.5)
+
+    # a record that ends 95 ns after EN, as the mismatch runs' do, has no bias figures
+    short = time < 115e-9
+    write_wave(tmp_path / "startup.txt", time[short], vd=value[short], outp=outputs[short], outn=1.8 - outputs[short],
+               en=np.where(time[short] > edge, 1.8, 0.0), vdd=1.8 * flat[short], tg=0.6 * flat[short],
+               icore=2e-3 * flat[short], gatep=0.9 * flat[short], headp=1.8 * flat[short], middlep=0.9 * flat[short],
+               footp=0 * flat[short], gaten=0.9 * flat[short], headn=1.8 * flat[short], middlen=0.9 * flat[short],
+               footn=0 * flat[short], vtune=0.9 * flat[short], ga1=0 * flat[short], gc1=0.54 * flat[short],
+               ga2=0 * flat[short], gc2=0.54 * flat[short], gp1=0.15 * flat[short], gp2=0.15 * flat[short],
+               vr=0.15 * flat[short])
+    measure.startup(tmp_path)
+    short_found = figures(capsys.readouterr().out)
+    assert short_found["tank_ns"] == pytest.approx(found["tank_ns"], abs=0.01)
+    assert "tail_gate_shift_mv" not in short_found and "gate_offset_mv" not in short_found
 
 
 def test_entoggle_reads_each_return_before_the_next_fall(tmp_path, capsys):
