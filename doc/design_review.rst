@@ -371,3 +371,48 @@ re-arms after 30 and 120 ns EN-low pulses, leaving the filter node within 0.4 mV
 stage-1 gate stays within 1.63 V of every terminal at ff_cold enable and re-enable. It did not run
 the white phase-noise terms, mismatch, the divider, the buffer loop or the IBIAS and VDD-ramp
 cases.
+
+Review of the hot-corner coverage and of the gate bias in the tail
+------------------------------------------------------------------
+
+Two later faults were found on the built design, and the second one's fix moved the core's gate
+bias into the tail. That change was reviewed by a reviewer with no part in it, from the
+specification, the plan and a summary of the change, with whole-VCO start-up runs of its own on the
+schematic netlists (H-numbers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, state now
+   * - B1
+     - ff, 125 C, res and cap low: band 1 ends at 2.4245 GHz (1.62 V) and 2.4223 GHz (1.98 V).
+     - serious
+     - Varactor 10% wider, larger band step, fixed MIM re-centred.
+     - cover_low at ff_hot_low and in signoff/errtank_cover.toml: at most 2.389 GHz (ff_hot_low),
+       sign-off run on 24c210e.
+   * - P1
+     - ff_cold, band 0: the core pfet gates' bias noise (19 nV/rtHz) at -256 MHz/V gives
+       -109.2 dBc/Hz, and the model, which lacked the term, then reads -107.3.
+     - serious
+     - The model carries the term; the gate bias comes filtered from the tail.
+     - Row phase_noise at every corner: -109.9 dBc/Hz at worst
+       (ff_cold, band 0), model bench on 38267b1.
+   * - H1
+     - The 5 uA replica could only source: after EN, VB sat 19 to 26 mV from its bias at
+       ff_cold and ss_cold 300 ns after the edge, decaying over about 40 us.
+     - serious
+     - The replica runs at 80 uA with a mirror sink that holds VR at a few kOhm near VSS.
+     - Row gate_bias_after_enable (within 5 mV): 0.8 to 4.9 mV over the six corners (sign-off run
+       on 24c210e); a hand run with IBIAS 1 us before EN at ss_hot (+2.4 mV).
+   * - H2
+     - With the 21 kOhm gate resistors left, the gates' term is about -114 dBc/Hz at ff_cold, so
+       ff_cold sums to about -110 (model) or -109 (independent estimate), short of the plan's
+       -110 budget.
+     - serious for the plan
+     - None: the specification's -108 holds with the resistors; smaller ones cost swing at ff_hot.
+     - Row phase_noise; the plan's budget stays unmet and is stated in the datasheet.

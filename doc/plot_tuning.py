@@ -13,7 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green", "ff_hot": "tab:orange"}
+CORNERS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green", "ff_hot_low": "tab:purple",
+           "ff_hot": "tab:orange"}
 
 
 def main():
@@ -22,7 +23,7 @@ def main():
     axes.axhspan(2.400, 2.4835, color="0.9", label="2.400 to 2.4835 GHz")
     for corner, colour in CORNERS.items():
         for band in (0, 1):
-            found = sorted(run.glob(f"spec/tuning/{corner}*/curve_b{band}.csv"))
+            found = sorted(run.glob(f"spec/tuning/{corner}/curve_b{band}.csv"))
             if len(found) != 1:
                 raise SystemExit(f"{run}: expected one tuning curve for {corner}, band {band}, found {len(found)}")
             tunes, frequencies = np.loadtxt(found[0], delimiter=",", skiprows=1, unpack=True)

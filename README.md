@@ -18,6 +18,7 @@ an estimate of the phase noise built from the blocks. The spiral is a lumped mod
                   |                       |
       EN ---> errtank_tail: pfet diode -> RC filter (bypassed for 200 ns after every EN rise)
                   |          -> 24:1 pfet tail -> EN series switch -> TOP (2.4 mA)
+                  |          -> replica of the pairs -> 700 kOhm, 20 pF -> VB
                  TOP
                   |
    +--------------+-----------------------------------------------+
@@ -33,126 +34,140 @@ an estimate of the phase noise built from the blocks. The spiral is a lumped mod
 
 ## Results
 
-Every row holds at five corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, res and cap high), ss_cold
-(1.62 V, -40 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low) and the project's own
-ff_hot (1.62 V, 125 C, res and cap high), where the tank swings least. The extracted figures come
-from the sign-off run of `.ci/run` on commit 8be49eb, on a clean clone with an empty HOME, with
-the core, varactor and bank extracted (Magic, capacitance only) and the tank wiring between blocks
-and the spiral estimated; the phase-noise and model rows are the model bench's, in the same run.
-The schematic figures come from `signoff sim signoff/errtank.toml BENCH --schematic --samples 0`
-for every bench but the model on commit b0891d2, whose circuits and benches are those of 8be49eb.
-The fixed bank MIM is sized for the extracted blocks, which add about 0.23 pF a side, so the
-schematic tunes about 7% higher and misses cover_low; only the extracted figures are signed off.
-Each cell gives the worst value over corners, bands and the two tune ends, and where it fell. The
-last line of the run is SIGNOFF OPEN: what failed (band 1's span) is on the pending list, and both
-planted faults were caught.
+Every row holds at six corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, res and cap high), ss_cold
+(1.62 V, -40 C, res and cap high), ff_cold (1.98 V, -40 C, res and cap low), ff_hot_low (1.62 V,
+125 C, res and cap low) and the project's own ff_hot (1.62 V, 125 C, res and cap high), where the
+tank swings least. The frequency plan's three rows also hold at ff_hot_low_1v98 and ss_hot_1v98, the
+same corners at 1.98 V (`signoff/errtank_cover.toml`). The figures come from `signoff run` of each
+configuration on 8 cores on commit 24c210e, with the core, varactor and bank extracted (Magic,
+capacitance only, parallel fingers merged) and the tank wiring between blocks and the spiral
+estimated; the phase-noise and model rows come from the model bench on commit 38267b1, whose
+circuits and benches are those of 24c210e (`signoff sim signoff/errtank.toml model --corner C` at
+each corner), since in the run on 24c210e the model stopped at two corners with its injections at
+4 ps steps. Each cell gives the worst value over corners, bands, the two tune ends and the
+mismatch samples, and where it fell. In the run on 24c210e every row but band 1's span at ff_cold
+(on the pending list) was met where the model ran, the tail-filter fault was caught, and the
+varactor fault was refused before its row; since commit 38267b1 the model runs at every corner
+and the varactor fault reaches its row.
 
-| row | limit | schematic | extracted (where) | state |
-|---|---|---|---|---|
-| lowest frequency of both bands | at most 2.400 GHz | 2.555 GHz | 2.390 GHz (ff_cold) | met |
-| highest frequency of both bands | at least 2.4835 GHz | 2.736 GHz | 2.499 GHz (ff_hot) | met |
-| band overlap | at least 15 MHz | 33 MHz | 35 MHz (ff_hot) | met |
-| differential tank swing | at least 0.8 Vpp | 1.43 Vpp | 1.28 Vpp (ff_hot, band 1, 1.6 V) | met |
-| whole VCO at typical | at least 0.8 Vpp | 2.14 Vpp | 2.06 Vpp (tt, band 1, 1.6 V) | met |
-| EN to 90% of tank swing | at most 100 ns | 9.3 ns (ss_cold) | 14.3 ns (ss_cold, band 1, 1.6 V) | met |
-| buffer output swing | at least 1.2 Vpp | 1.72 Vpp | 1.71 Vpp (ff_hot, band 1, 1.6 V) | met |
-| buffer swing, 8 mismatch samples | at least 1.2 Vpp | not run | 1.96 Vpp (tt, band 0, 1.6 V) | met |
-| buffer loop phase margin | at least 45 deg | 79.9 deg (ss_cold) | 79.9 deg (ss_cold) | met |
-| EN to 1.2 Vpp on both outputs | at most 100 ns | 9.1 ns (ss_cold) | 14.0 ns (ss_cold, band 1, 1.6 V) | met |
-| supply current | at most 8 mA | 3.66 mA | 3.61 mA (tt, band 0, 0.2 V) | met |
-| phase noise at 1 MHz, model estimate from .noise | at most -108 dBc/Hz | not run | -111.1 dBc/Hz (ff_hot, band 1, 0.9 V) | met |
-| model frequency against the transistors | at most 1% | not run | 0.58% (ss_hot, band 0) | met |
-| phase noise at 1 MHz (stretch) | at most -115 dBc/Hz | not run | -111.1 dBc/Hz (ff_hot) | missed |
-| core current (stretch) | at most 2.5 mA | 2.38 mA | 2.38 mA (ff_cold) | met |
-| core current, own | 2.07 to 2.53 mA, design 2.3 mA | 2.32 to 2.38 mA | 2.33 to 2.38 mA | met |
-| tank swing with wiring, own | at least 1.1 Vpp | 1.43 Vpp | 1.28 Vpp (ff_hot, band 1, 1.6 V) | met |
-| tank swing, 8 mismatch samples, own | at least 1.1 Vpp | not run | 2.10 Vpp (tt, band 0, 1.6 V) | met |
-| start-up, 8 mismatch samples, own | at most 100 ns | not run | 3.7 ns (tt, band 0, 0.2 V) | met |
-| off bank nodes, lowest, own | at least 0 V | 0.25 V | 0.33 V (ss_cold, band 0) | met |
-| off bank nodes, highest, own | at most 100% of max(1.95 V, VDD) | 70% | 66% (ff_cold, band 0) | met |
-| bank nodes while BAND changes, own | at least -0.3 V | -0.032 V (ss_hot) | -0.028 V (ss_hot) | met |
-| core pair oxide, own | at most 100% | 89% | 86% (ss_cold, band 0, 0.2 V) | met |
-| varactor oxide, steady, own | at most 100% | 95% | 95% (ss_cold, band 0, 1.6 V) | met |
-| varactor oxide from enable, own | at most 100% | 99.7% (ff_cold) | 98.3% (ss_cold, band 0, 1.6 V) | met |
-| varactor oxide through EN-low pulses, own | at most 100% | 97.7% | 98.3% (ss_cold) | met |
-| buffer gate from enable, own | at most 100% | 84% | 82% (ff_cold, band 0, 0.2 V) | met |
-| buffer gate through EN-low pulses, own | at most 100% | 84% | 82% (ff_cold) | met |
-| tail filter node after enable, own | within 2 mV | -0.86 mV | -0.86 mV (ff_cold) | met |
-| tail filter node after 30 and 120 ns EN-low, own | within 2 mV | -0.69 mV | -0.69 mV (ff_cold) | met |
-| core current after EN-low pulses, own | 2.07 to 2.53 mA | 2.32 to 2.40 mA | 2.33 to 2.40 mA | met |
-| varactor C at 1.6 V over 0.2 V, own | at least 1.6 | 2.06 | 1.88 (ff_hot) | met |
-| steepest 50 mV of tuning, own | at most 250 MHz/V | 245 MHz/V | 202 MHz/V (ff_hot) | met |
-| band 1 span at ff_cold, own | at least 200 MHz | 178 MHz | 139 MHz | missed |
-| FM noise from VTUNE at 1 MHz, own | at most -121 dBc/Hz | -121.1 | -123.0 (ff_hot) | met |
-| FM noise from the gate network, own | at most -118 dBc/Hz | -117.4 (missed) | -119.0 (ff_hot) | met |
-| divider toggles, own (stretch) | 1 | 0 at ss_hot and ss_cold | 0 at ss_hot and ss_cold | printed |
-| tail current noise into the core at 1 MHz, own | at most 50 pA/rtHz | 33.9 pA/rtHz (ff_cold) | 33.9 pA/rtHz (ff_cold) | met |
+| row | limit | extracted (where) | state |
+|---|---|---|---|
+| lowest frequency of both bands | at most 2.4 GHz | 2.389 GHz (ff_hot_low) | met |
+| highest frequency of both bands | at least 2.4835 GHz | 2.498 GHz (ff_hot) | met |
+| band overlap | at least 15 MHz | 23.4 MHz (ff_hot) | met |
+| differential tank swing | at least 0.8 Vpp | 1.27 Vpp (ff_hot, band 1, 1.6 V) | met |
+| whole VCO at typical | at least 0.8 Vpp | 2.07 Vpp (tt, band 1, 1.6 V) | met |
+| EN to 90% of tank swing | at most 100 ns | 13.6 ns (ss_cold, band 1, 1.6 V) | met |
+| buffer output swing | at least 1.2 Vpp | 1.7 Vpp (ff_hot, band 1, 1.6 V) | met |
+| buffer output swing, 8 mismatch samples | at least 1.2 Vpp | 1.95 Vpp (tt, band 0, 1.6 V, sample 7) | met |
+| buffer loop phase margin | at least 45 deg | 79.9 deg (ss_cold) | met |
+| EN to 1.2 Vpp on both outputs | at most 100 ns | 13.2 ns (ss_cold, band 1, 1.6 V) | met |
+| supply current | at most 8 mA | 3.77 mA (tt, band 0, 0.2 V) | met |
+| phase noise at 1 MHz, model estimate from .noise | at most -108 dBc/Hz | -109.9 dBc/Hz (ff_cold, band 0, 0.30 V) | met |
+| model frequency against the transistors | at most 1 % | 0.68% (tt, band 0) | met |
+| phase noise at 1 MHz (stretch) | at most -115 dBc/Hz | -109.9 dBc/Hz (ff_cold) | missed (stretch) |
+| core current (stretch) | at most 2.5 mA | 2.38 mA (ff_cold, band 1, 1.6 V) | met |
+| core current, own | at least 2.07 and at most 2.53 mA | 2.32 to 2.38 mA | met |
+| tank swing with wiring, own | at least 1.1 Vpp | 1.27 Vpp (ff_hot, band 1, 1.6 V) | met |
+| tank swing, 8 mismatch samples, own | at least 1.1 Vpp | 2.13 Vpp (tt, band 0, 1.6 V, sample 7) | met |
+| start-up, 8 mismatch samples, own | at most 100 ns | 3.9 ns (tt, band 0, 0.2 V, sample 1) | met |
+| off bank nodes, lowest, own | at least 0 Vpp | 0.32 V (ss_cold, band 0, 0.2 V) | met |
+| off bank nodes, highest, own | at most 100 % | 67 % (ff_cold, band 0, 1.6 V) | met |
+| bank nodes while BAND changes, own | at least -0.3 Vpp | -0.045 V (ss_hot, band 1, 0.9 V) | met |
+| core pair oxide, own | at most 100 % | 85.4 % (ss_cold, band 0, 0.2 V) | met |
+| varactor oxide, steady, own | at most 100 % | 95 % (ss_cold, band 0, 1.6 V) | met |
+| varactor oxide from enable, own | at most 100 % | 98.5 % (ss_cold, band 0, 1.6 V) | met |
+| varactor oxide through EN-low pulses, own | at most 100 % | 98.5 % (ss_cold, band 0, 1.6 V) | met |
+| buffer gate from enable, own | at most 100 % | 82.5 % (ff_cold, band 0, 0.2 V) | met |
+| buffer gate through EN-low pulses, own | at most 100 % | 82.1 % (ff_cold, band 0, 1.6 V) | met |
+| tail filter node after enable, own | at least -2 and at most 2 mV | -1 to -0.22 mV | met |
+| core pfet gates against VR after enable, own | at least -5 and at most 5 mV | 0.78 to 4.9 mV | met |
+| tail filter node after 30 and 120 ns EN-low, own | at least -2 and at most 2 mV | -0.94 to -0.21 mV | met |
+| core current after EN-low pulses, lowest, own | at least 2.07 mA | 2.33 mA (ss_cold, band 0, 1.6 V) | met |
+| core current after EN-low pulses, highest, own | at most 2.53 mA | 2.4 mA (ff_cold, band 0, 1.6 V) | met |
+| varactor C at 1.6 V over 0.2 V, own | at least 1.6 | 1.82  (ff_hot_low) | met |
+| steepest 50 mV of tuning, own | at most 250 MHz/V | 216 MHz/V (ff_hot) | met |
+| band 1 span at ff_cold, own | at least 200 MHz | 145 MHz (ff_cold) | missed |
+| FM noise from VTUNE at 1 MHz, own | at most -121 dBc/Hz | -122.5 dBc/Hz (ff_hot) | met |
+| FM noise from the varactor gate networks, own | at most -118 dBc/Hz | -118.7 dBc/Hz (ff_hot) | met |
+| divider toggles, own (stretch) | at least 1 | 0  (ss_cold, band 0, 0.2 V) | missed (stretch) |
+| tail current noise into the core at 1 MHz, own | at most 50 pA/rtHz | 33.7 pA/rtHz (ff_cold) | met |
 
-The model rows have no schematic figure: the model was run on the extracted blocks only. The gate
-networks' FM term misses its own -118 dBc/Hz on the schematic at ff_hot, where the schematic's
-steeper tuning (245 against 202 MHz/V) raises it; on the extraction it is met. The FM terms together
-are -117.6 dBc/Hz at worst (ff_hot), inside the plan's -116 dBc/Hz. The model's phase noise, its
-breakdown and its frequencies against the transistors at each corner are in `doc/datasheet.md`.
-The spiral model's Q at 2.44 GHz is printed by the spiral bench at each corner.
+The model rows were run on the extracted blocks only. Its breakdown, its frequencies against the
+transistors and its phase noise at each corner are in `doc/datasheet.md`. The worst phase noise is
+-109.9 dBc/Hz at ff_cold, band 0, 0.30 V, where the core is voltage-limited and the tail's noise
+through the frequency pushing and the core pfet gates' bias noise through its slope (about
+-281 MHz/V) are about -114 dBc/Hz each; it meets the specification's -108 and misses the plan's
+-110 dBc/Hz budget for ff_cold by 0.1 dB. The spiral model's Q at 2.44 GHz is printed by the spiral
+bench at each corner.
 
 The three drawn blocks pass their own sign-off (Magic and KLayout DRC, LVS, extraction, one row each
-at the five corners), except the varactor's Q row:
+at their five corners), except the varactor's Q row:
 
-| block | row | limit | schematic | extracted (worst) | area | verdict |
-|---|---|---|---|---|---|---|
-| errtank_core | differential negative conductance at 2.44 GHz | at least 7.4 mS | 7.86 mS | 7.86 mS (ff_hot) | 5520 um2 | SIGNOFF PASS, planted missing contact caught by LVS |
-| errtank_var | Q at 2.44 GHz, VTUNE 0.2 and 1.6 V | at least 40 | 3.4 to 25 | 5.0 (ff_cold, 0.2 V) to 31.6 | 21459 um2 | SIGNOFF OPEN (Q listed) |
-| errtank_bank | switched-in Q at 2.44 GHz | at least 40 | not run | 44.7 (ff_hot) | 3736 um2 | SIGNOFF PASS |
+| block | row | limit | extracted (worst) | area | verdict |
+|---|---|---|---|---|---|
+| errtank_core | differential negative conductance at 2.44 GHz | at least 7.4 mS | 7.82 mS (ff_hot) | 5520 um2 | SIGNOFF PASS, planted missing contact caught by LVS |
+| errtank_var | Q at 2.44 GHz, VTUNE 0.2 and 1.6 V | at least 40 | 5.0 (ff_cold, 0.2 V) to 31.7 | 21432 um2 | SIGNOFF OPEN (Q listed) |
+| errtank_bank | switched-in Q at 2.44 GHz | at least 40 | 44.4 (ss_hot) | 3709 um2 | SIGNOFF PASS |
 
-Block figures are from the same CI run (`signoff run signoff/CELL.toml`); the varactor's schematic
-range is from its first sign-off on the earlier gate-resistor sizing.
+Block figures are from the same runs (`signoff run signoff/CELL.toml` on 24c210e).
 
-![Tuning curves at the five corners, extracted](doc/tuning.png)
+![Tuning curves at the six corners, extracted](doc/tuning.png)
 
 ![Large-signal C-V of the extracted varactor block](doc/varactor_cv.png)
 
 ![Phase noise at the worst corner, model estimate from .noise](doc/phase_noise.png)
 
-`doc/tuning.png` is written by `doc/plot_tuning.py` from the run's tuning curves,
-`doc/phase_noise.png` by `doc/plot_phase_noise.py` from the run's model tables at the worst corner
-(ff_hot), and
-`doc/varactor_cv.png` by `doc/plot_cv.py` from `signoff sim signoff/errtank.toml varcv --corner C
---at amp=A` on commit a6d0d67 (extracted varactor) at each corner's tank amplitude a side. The C-V is
-flattest at ff_cold (199 fF/V at its steepest) and steepest at ff_hot (281 fF/V), where segment A's
-step falls early. The layouts below are drawn by `doc/plot_layout.py` from
-the GDS that `signoff extract` writes.
+`doc/tuning.png` is written by `doc/plot_tuning.py` from the tuning curves of the run on 24c210e,
+`doc/phase_noise.png` by `doc/plot_phase_noise.py` from the model's tables at the worst corner
+(ff_cold, commit 38267b1), and `doc/varactor_cv.png` by `doc/plot_cv.py` from `signoff sim
+signoff/errtank.toml varcv --corner C --at amp=A` on commit 38267b1 (extracted varactor) at each
+corner's mean tank swing a side in the run on 24c210e. The layouts below are drawn by
+`doc/plot_layout.py` from the GDS that `signoff extract` writes.
 
 | errtank_core | errtank_var | errtank_bank |
 |---|---|---|
 | ![core](doc/errtank_core.png) | ![varactor](doc/errtank_var.png) | ![bank](doc/errtank_bank.png) |
 
-The specification's flip-flop load, a sky130_fd_sc_hd__dfxtp_1 wired as a toggle on each output,
-divides by two at tt, ff_cold and ff_hot at both band edges, but not at ss_hot (it divides by 3 to 4)
-or ss_cold (it does not toggle) (divider bench, same run). Its clock-to-Q is close to the period
-there, so a product that divides these outputs needs a faster first divider than the one named.
+Every bench loads each output with the specification's load, a sky130_fd_sc_hd__dfxtp_1 wired as a
+toggle, and the osc bench reads its division: it divides by two at tt, ff_cold, ff_hot_low and
+ff_hot at both band edges, but not at ss_cold or at three of the four points at ss_hot (run on
+24c210e). Its clock-to-Q is close to the period there, so a product that divides these outputs
+needs a faster first divider than the one named.
 
-Still open, and listed in `signoff/pending`: band 1 spans 139 MHz at ff_cold against the plan's
-200 MHz; the varactor's Q is under the plan's 40; the 0.2 to 0.55 V step carries less than 10% of a
-band's span at the hot and cold corners, and at ss_cold the curve turns back by a few MHz/V below
-0.3 V, where segment A starts to accumulate; the stretch phase noise of -115 dBc/Hz (-111.1 at
-ff_hot); the divider at the slow corners; two behaviours of the outputs that no row reads yet (an
-excursion past the rails at ff_cold and a short low pulse just after enable); and the drawn spiral.
+The core pfet gates sit 0.8 to 4.9 mV from VR 280 to 300 ns after EN, the highest at ff_cold, band
+0, 1.6 V, against the project's own limit of 5 mV.
 
+Still open, and listed in `signoff/pending`: band 1 spans 145 MHz at ff_cold against the plan's
+200 MHz; the varactor's Q is under the plan's 40; the flattest 0.35 V tune step carries under 10% of
+a band's span at the hot and cold corners; the stretch phase noise of -115 dBc/Hz; the divider at
+the slow corners; two behaviours of the outputs that no row reads yet (an excursion past the rails
+at ff_cold and a short low pulse just after enable); and the drawn spiral.
 
 ## Design
 
 The core is a complementary cross-coupled pair under a PMOS tail. The nfet pair (120/0.15 um) is DC
 cross-coupled, and the pfet pair (120/0.15 um, wells on TOP) is AC-coupled through MIM capacitors
-and biased at VB, one short-channel pfet threshold below the tank common mode, from a replica pfet
-in weak inversion. The pairs are wide so that they run at low overdrive: at ff, 125 C and 1.62 V
-their output conductance doubles, and narrower pairs left the tank at 0.86 Vpp there. The tail
-mirrors IBIAS 24:1 through 80/1 um units behind a 410 kOhm and 20 pF filter, for 2.4 mA. The
-filter's resistor is bypassed while EN is low and for about 200 ns after each EN rise; an nfet
-empties the hold's delay node within a few ns of EN falling, so the hold re-arms however short the
-EN-low time.
+and biased through 21 kOhm gate resistors from VB. The pairs are wide so that they run at low
+overdrive: at ff, 125 C and 1.62 V their output conductance doubles, and narrower pairs left the
+tank at 0.86 Vpp there. The tail mirrors IBIAS 24:1 through 80/1 um units behind a 410 kOhm and
+20 pF filter, for 2.4 mA. The filter's resistor is bypassed while EN is low and for about 200 ns
+after each EN rise; an nfet empties the hold's delay node within a few ns of EN falling, so the
+hold re-arms however short the EN-low time.
+
+VB comes from the tail. An nfet diode of the pair's length, fed 80 uA from the filtered tail gate,
+copies the core's common mode, and a wide short-channel pfet in deep weak inversion below it, sunk
+by a mirror of the diode, gives VR one pfet threshold lower: near VSS at the cold corners and about
+0.2 V at the hot ones, where the pfet pair must stay saturated. This bias reads no tank node, so it
+is the same at the operating point and under oscillation. VR reaches VB through 700 kOhm with 20 pF
+on VB, a pole near 11 kHz, so that at 1 MHz the gates carry only their own resistors' noise: the
+gates' common mode moves TOP, TOP sets the swing where the core is voltage-limited, and the swing
+moves the frequency (about -280 MHz/V of gate voltage at ff_cold). The hold shorts the 700 kOhm
+resistor while EN is low and after each EN rise, so VB follows VR at enable and the common-mode step
+that the coupling MIMs put on the gates drains within the hold.
 
 The varactors are inversion-mode lvt pfets with source and drain on VTUNE, in two segments a side.
-Each gate is AC-coupled to the tank by a MIM and held through 2.5 kOhm. Segment A has its gate at
+Each gate is AC-coupled to the tank by a MIM and held through 2.3 kOhm. Segment A has its gate at
 VSS and its well on VTUNE, and steps from about 0.2 to 0.9 V of VTUNE; segment C (0.7 of A) has its
 gate at 0.3 VDD and its well on VDD, and the body effect and the higher gate move its step to about
 0.8 to 1.6 V. The gate swings about 0.6 of the tank around its bias, so every gate stays within
@@ -160,7 +175,7 @@ max(1.95 V, VDD) of source, drain and well at every corner, and neither segment 
 two staggered steps keep the tuning slope under about 200 MHz/V over corners. A 20 pF MIM on
 VTUNE filters the loop filter's noise. Frequency falls as VTUNE rises.
 
-The bank holds a fixed 0.35 pF MIM a side and a switched 0.18 pF MIM a side with a 90 um
+The bank holds a fixed 0.37 pF MIM a side and a switched 0.22 pF MIM a side with a 105 um
 differential nfet switch. The switch nodes are biased from BAND's complement through equal
 resistors: VDD/2 when the switch is off, 0 V when it is on. The switch's gate is a NAND of BAND's
 complement and a 25 ns delayed copy, so it opens only once the switch nodes have risen towards
@@ -193,14 +208,16 @@ tank's differential admittance vanishes. The model then runs the whole VCO in bo
 
 Phase noise at 1 MHz is an estimate from `.noise`, not from a periodic steady-state analysis. Each
 white source is weighted by an impulse sensitivity measured at the corner: at 0.9 V in each band, a
-10 fC charge is injected across the tank at twelve phases of the cycle, 5 ns apart, and the phase
+10 fC charge is injected across the tank at twelve phases of the cycle, 4 ns apart, and the phase
 steps against a run without it give h(theta) in rad/C. The core's noise across the tank is taken
 quasi-statically from `.noise` with the tank held at each differential voltage of the cycle, with
 its tail and with an ideal one; the tank's loss is 4kT times the passive blocks' conductance. The
 terms are: tank loss, core (white), tail through the core (white), core flicker through the
 sensitivity's mean, the tail's current noise at the offset through the frequency pushing that the
-model finds with IBIAS 5% either side, and the FM terms of VTUNE (10 kOhm, 20 pF) and of the varactor
-gate networks through the model's own tuning slope. Every tune point from 0.2 to 1.6 V is evaluated,
+model finds with IBIAS 5% either side, the FM terms of VTUNE (10 kOhm, 20 pF) and of the varactor
+gate networks through the model's own tuning slope, and the FM term of the core pfet gates' bias: the
+gates' common-mode noise from `.noise` at the operating point, through the slope of the model's
+frequency against the gates' mean voltage, found with 50 nA into and out of both gates. Every tune point from 0.2 to 1.6 V is evaluated,
 and `model.pn_dbc_hz` is the worse band at its worst point. The model reads no other bench's output.
 
 ## Pins
@@ -228,15 +245,22 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
   cells and runs the whole VCO at tt without mismatch: the osc bench (both bands, both tune ends)
   and the start-up bench, printing their figures.
 - `make test` does the same set-up and runs the tests (`.ci/run` calls it).
-- `make layout` draws the core, varactor and bank in Magic (`build/layout`).
+- `make layout` draws the core, varactor and bank in Magic (`build/layout`); `make extract`
+  extracts them (`layout/extract.tcl`, capacitance only) and writes the netlists that the sign-off
+  of the VCO simulates, with each block's parallel fingers as one device (`errtank/fingers.py`,
+  `build/merged`).
 - `make signoff` runs the whole sign-off of the VCO; `make tuning` and `make startup` run single
   benches at `CORNER` (default tt).
 - `make crossings` runs the benches at the corner crossings, outside CI (`doc/crossings.md`).
-- `signoff sim signoff/errtank.toml model --corner C` runs the model at one corner (about 20
+- `signoff sim signoff/errtank.toml model --corner C` runs the model at one corner (about 10
   minutes on one core) and leaves its curves, phase-noise tables and impulse sensitivity in
   `build/signoff/errtank.sim.model/spec/model/C/`.
 
-`.ci/run` on a clean clone with an empty HOME took 96 minutes on 8 cores (commit 8be49eb), over the 30-minute aim: the model bench (about 20 minutes a corner on one core, and again for its planted fault), the EN-toggle bench (1 us), the tuning ramps and the divider bench on extracted netlists take most of it. Longer sweeps are make targets (`make crossings`).
+The simulations of `.ci/run` come to about 182 core-minutes, against an aim of 200 core-minutes and
+30 minutes on 8 cores, so that a 2-core machine finishes within CI's 120 minutes; the sign-off of
+the VCO took 1952 s on 8 cores on commit 24c210e, 788 s of it a planted fault's runs that its copy
+no longer makes (`doc/design_notes.md`, "The sign-off outgrew CI's time", with the time table).
+Longer sweeps are make targets (`make crossings`).
 
 | folder | contents |
 |---|---|
@@ -244,7 +268,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 | `layout/` | Magic Tcl scripts of the drawn blocks |
 | `spice/` | the top level with its wiring estimates, and the spiral model |
 | `benches/` | ngspice benches, their fixture, and the crossings configuration |
-| `errtank/` | measurement code, the spiral Q bench and the frequency and phase-noise model |
+| `errtank/` | measurement code, the spiral Q bench, the frequency and phase-noise model, and the finger merge of the extractions |
 | `signoff/` | the locked limits, the sign-off configurations and the pending list |
 | `tests/` | pytest tests, their cases and the planted faults |
 | `doc/` | datasheet, design review table, design notes, crossings table, plots and their scripts |

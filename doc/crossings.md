@@ -20,4 +20,6 @@ Swings and currents are the worst of the four osc points; the oxide figures are 
 max(1.95 V, VDD). The pfet pair's 1.952 V at ss, -40 C, res and cap low in the first cut is now
 1.82 V (93.5%). The tail filter node moved at most 1.5 mV after enable (ss_cold_low). The EN-toggle
 bench was not run at the crossings. ff, 125 C, 1.62 V with res and cap high is the sign-off corner
-ff_hot.
+ff_hot, and ff_hot_low is now a corner of the locked limits, so `make crossings` no longer runs it
+and its figures are in the datasheet; its line above is from the crossings run named above, on a
+circuit since changed.

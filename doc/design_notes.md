@@ -232,3 +232,103 @@ fixed MIM went from 13.8 to 13.4 um to share the margins. Tuning bench, extracte
 the sign-off and of signoff/errtank_cover.toml (commit 618046d): lowest frequency 2.3891 GHz
 (ff_hot_low), highest 2.4946 GHz (ff_hot), overlap at least 24.4 MHz (ff_hot), steepest 50 mV
 221.7 MHz/V and gate-network FM -118.45 dBc/Hz (both ff_hot). Band 1 spans 148 MHz at ff_cold.
+
+## The core pfet gates' bias moved the frequency at ff_cold
+
+The model had no term for the noise of the core pfet gates' bias. VB came from a replica pfet that
+read the tank's common mode through two sense resistors, and at ff_cold, where the core is
+voltage-limited, the gates' common mode sets TOP, TOP sets the swing and the swing the frequency.
+With the term added (the gates' common-mode noise from `.noise` at the operating point, through the
+slope of the model's frequency against the gates' mean voltage, found with a current into and out
+of both gates), the model bench read -107.26 dBc/Hz in band 0 at ff_cold against at most -108
+(commit ce0bd62).
+
+Three ways were tried. Filtering the existing VB was rejected before it was built: VB at the
+operating point (0.069 V) was not VB under oscillation (about 0 V at ff_cold, and 0.27 against
+0.17 V at ss_hot), and a pole slow enough for 1 MHz would have held the operating-point value far
+longer than any bench runs. A DC replica of 5 uA in the tail, with a 60 kOhm sink, gave a bias that
+reads no tank node, but it could only source: the design review found the gates 19 to 26 mV from
+their bias 300 ns after EN at ff_cold and ss_cold, decaying over about 40 us. The replica now runs
+at 80 uA from the filtered tail gate, with an nfet mirror sinking VR, and VR reaches VB through
+700 kOhm with 20 pF on VB, bypassed by the hold at enable. A gate current of 0.5 uA, as the model
+used for its sensitivity, stopped the oscillation through the 700 kOhm; the model now steps 50 nA.
+
+Both bands now meet -108 dBc/Hz at every corner of the sign-off, ff_cold being the worst, and the
+gates sit within 5 mV of VR 280 to 300 ns after EN (row gate_bias_after_enable); the figures are in
+the datasheet with the sign-off run that made them. The plan's -110 dBc/Hz budget for ff_cold is
+not met: the 21 kOhm gate resistors that stay leave the gates' own term near -114 dBc/Hz there.
+
+## The sign-off outgrew CI's time
+
+`.ci/run` did not finish within CI's 120 minutes on a machine with 2 cores (commit ce0bd62; on 8be49eb,
+with one corner fewer, it had taken 96 minutes on 8 cores). Its simulations had grown to several
+hundred core-minutes, against an aim of 200. Most of it went in four ways, and each was cut without
+dropping a row, a corner or a point:
+
+- Magic writes every finger as its own transistor: the extracted core held 128 (32 of them shorted
+  dummies), the varactor 48 and the bank 24, and the device models took most of each time step.
+  `make extract` now extracts each block in Magic itself (`layout/extract.tcl`: flattened,
+  capacitance only, the settings of the blocks' own sign-off) and `errtank/fingers.py` writes the
+  fingers that share all four nets and every size as one device with m and mult, and leaves out
+  the dummies, which carry neither current nor charge: 25 devices for the three blocks, and the same
+  devices and sizes, with capacitance within 0.3%, as the sign-off's own extraction merged the same
+  way. The kit's models divide each device's mismatch by sqrt(l w mult), as for that many fingers.
+  The osc bench at tt gave the same figures to within 1e-4 and ran about twice as fast. The
+  extraction is the project's own, not `signoff extract`, because that one refuses a layout that
+  does not match its schematic, and the planted varactor fault must reach the C-V row; the blocks'
+  own configurations check each layout against its schematic. Labels on the varactor's and the
+  core's inner gate nets keep the names that the benches probe.
+- The start-up kick's 10 ps noise samples are breakpoints. With at most 5 ps steps ngspice took 2 ps
+  on average between them (50,005 points in 100 ns of the band-change bench at tt, 53 s), with 4 ps
+  it takes 4 ps (25,053 points, 29 s). The start-up, EN-toggle and band-change benches now step 4 ps,
+  as the osc and tuning benches did.
+- The KLU solver gives the same figures as Sparse about a fifth sooner (osc bench, tt). It has no
+  noise analysis, so the decks that run `.noise` select Sparse.
+- Runs that read nothing more: the divider bench repeated the osc bench's run with toggling
+  flip-flops, and the bench fixture now wires its flip-flops as toggles (the specification's load),
+  so the osc bench reads the division; the start-up mismatch samples ran 300 ns for a start-up time
+  of a few ns and now run 100 ns (the start-up time read at the end of a 60, 100 or 300 ns record is
+  the same, since the envelope overshoots and settles from above); the EN-toggle bench read each
+  return 390 ns after it and now 280 to 300 ns after it, once the tail has settled to within 0.1 mV;
+  the band-change bench waited 150 ns at each BAND level and now 40 and 120 ns, since the off switch
+  nodes settle within 100 ns; the osc bench runs 60 ns from its operating point instead of 80 and
+  reads its last 50 cycles, as the model's check runs do; the model's twelve injections are 4 ns
+  apart instead of 5; the tuning bench's ramps use KLU and its noise points Sparse.
+- The planted tail-filter fault simulated the model at every corner to fail phase_noise; it now
+  fails tail_noise, the row that reads the tail's noise itself, in seconds. The planted varactor
+  fault's copy gives the sign-off the merged netlist of its layout as a plain netlist, since the
+  sign-off checks an extraction against the schematic before it simulates and refused the fault
+  there, before the C-V row (sign-off run on commit 24c210e); given so, the row reads 0.9997 at tt
+  against at least 1.6 (`signoff sim signoff/errtank.toml varcv --corner tt` on the patched copy).
+
+Two more cuts of the model failed and were taken back: check runs of 40 ns instead of 60, whose
+envelope still moved 2 to 3.4% over the last 50 cycles at five corners (the first sign-off run of
+this change, on its working tree), and injection runs at 4 ps steps instead of
+2, which moved the impulse sensitivity by at most 2% at ff_cold but stopped at ss_cold with a time
+step too small 54 ns into the run (sign-off run on commit 24c210e).
+
+### Time table
+
+CPU minutes of each bench, from the run folders of the sign-off run on commit 24c210e on 8 cores
+(each run's first and last file), the model from its runs at each corner on commit 38267b1 (six at
+once on 8 cores).
+
+| configuration | bench or check | runs | minutes a run | core-minutes |
+|---|---|---|---|---|
+| errtank | startup, 300 ns | 24 | 1.72 | 41.3 |
+| errtank | startup, mismatch samples, 100 ns | 8 | 0.59 | 4.7 |
+| errtank | model | 6 | 9.5 | 57 |
+| errtank | entoggle, 810 ns | 6 | 4.46 | 26.8 |
+| errtank | tuning, two 215 ns ramps and 60 noise points | 6 | 2.36 | 14.1 |
+| errtank | osc, 60 ns, with 16 mismatch samples at tt | 40 | 0.35 | 13.8 |
+| errtank | bandswitch, 220 ns | 6 | 1.24 | 7.5 |
+| errtank | varcv (varactor block) | 6 | 0.63 | 3.8 |
+| errtank | tailnoise, bufloop, spiral | 18 | under 0.03 | 0.3 |
+| errtank | faults: tail filter (tailnoise), varactor (varcv), with their builds | 12 | | about 5 |
+| errtank_cover | tuning at two more corners | 2 | 2.5 | 5 |
+| errtank_core, _var, _bank | DRC, LVS, extraction, one AC bench at five corners | | | under 1.5 |
+| .ci/run | netlists, layouts, extraction, pytest | | | about 2 |
+| in all | | | | about 182 |
+
+The sign-off of the VCO (errtank) took 1952 s on 8 cores in that run, 788 s of it the varactor
+fault's runs on the unmerged extraction, which its copy no longer uses.
