@@ -12,7 +12,7 @@ set wr_vecnames
 * RAMP
 * VTUNE holds at 0.2 V for 50 ns, rises to 1.6 V over 140 ns (50 mV in 5 ns, about 12 cycles)
 * and holds for 25 ns. The pin is driven directly: the loop filter's 10 kOhm would lag the ramp,
-* while the varactor gates (2.5 kOhm, under 1 pF) follow it within 2 ns.
+* while the varactor gates (2.3 kOhm, under 1 pF) follow it within 2 ns.
 save v(xvco.tp) v(xvco.tn) vtune
 foreach band 0 1
   alterparam band=$band

@@ -48,7 +48,9 @@ each corner), since in the run on 24c210e the model stopped at two corners with 
 mismatch samples, and where it fell. In the run on 24c210e every row but band 1's span at ff_cold
 (on the pending list) was met where the model ran, the tail-filter fault was caught, and the
 varactor fault was refused before its row; since commit 38267b1 the model runs at every corner
-and the varactor fault reaches its row.
+and the varactor fault reaches its row. The run of `.ci/run` on d64d384 ends the sign-off of the VCO
+in SIGNOFF OPEN, with the same figures, only band 1's span failing (pending) and both planted
+faults caught.
 
 | row | limit | extracted (where) | state |
 |---|---|---|---|
@@ -256,11 +258,11 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
   minutes on one core) and leaves its curves, phase-noise tables and impulse sensitivity in
   `build/signoff/errtank.sim.model/spec/model/C/`.
 
-The simulations of `.ci/run` come to about 182 core-minutes, against an aim of 200 core-minutes and
-30 minutes on 8 cores, so that a 2-core machine finishes within CI's 120 minutes; the sign-off of
-the VCO took 1952 s on 8 cores on commit 24c210e, 788 s of it a planted fault's runs that its copy
-no longer makes (`doc/design_notes.md`, "The sign-off outgrew CI's time", with the time table).
-Longer sweeps are make targets (`make crossings`).
+`.ci/run` on a clean clone of commit d64d384 with an empty HOME passed in 1774 s on 8 cores, with
+about 184 core-minutes of simulation, against an aim of 30 minutes on 8 cores and 200 core-minutes,
+so that a 2-core machine finishes within CI's 120 minutes; it reproduced every figure of the
+sign-off of the VCO named above to the last digit (`doc/design_notes.md`, "The sign-off outgrew
+CI's time", with the time table). Longer sweeps are make targets (`make crossings`).
 
 | folder | contents |
 |---|---|

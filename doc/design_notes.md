@@ -309,26 +309,29 @@ step too small 54 ns into the run (sign-off run on commit 24c210e).
 
 ### Time table
 
-CPU minutes of each bench, from the run folders of the sign-off run on commit 24c210e on 8 cores
-(each run's first and last file), the model from its runs at each corner on commit 38267b1 (six at
-once on 8 cores).
+CPU minutes of each bench in the run of `.ci/run` on a clean clone of commit d64d384 with an empty
+HOME on 8 cores (each run's first and last file), which took 1774 s in all: 1.6 minutes to build and
+test, 24.5 minutes for the sign-off of the VCO, 2.7 for the two coverage corners and under half a
+minute for the three blocks. It gave the same figures, to the last digit of values.csv, as the
+sign-off run on 24c210e with the model runs on 38267b1 that the datasheet names.
 
 | configuration | bench or check | runs | minutes a run | core-minutes |
 |---|---|---|---|---|
-| errtank | startup, 300 ns | 24 | 1.72 | 41.3 |
-| errtank | startup, mismatch samples, 100 ns | 8 | 0.59 | 4.7 |
-| errtank | model | 6 | 9.5 | 57 |
-| errtank | entoggle, 810 ns | 6 | 4.46 | 26.8 |
-| errtank | tuning, two 215 ns ramps and 60 noise points | 6 | 2.36 | 14.1 |
-| errtank | osc, 60 ns, with 16 mismatch samples at tt | 40 | 0.35 | 13.8 |
-| errtank | bandswitch, 220 ns | 6 | 1.24 | 7.5 |
-| errtank | varcv (varactor block) | 6 | 0.63 | 3.8 |
-| errtank | tailnoise, bufloop, spiral | 18 | under 0.03 | 0.3 |
-| errtank | faults: tail filter (tailnoise), varactor (varcv), with their builds | 12 | | about 5 |
-| errtank_cover | tuning at two more corners | 2 | 2.5 | 5 |
+| errtank | model | 6 | 9.78 | 58.7 |
+| errtank | startup, 300 ns | 24 | 1.73 | 41.4 |
+| errtank | startup, mismatch samples, 100 ns | 8 | 0.62 | 5.0 |
+| errtank | entoggle, 810 ns | 6 | 4.38 | 26.3 |
+| errtank | tuning, two 215 ns ramps and 60 noise points | 6 | 2.37 | 14.2 |
+| errtank | osc, 60 ns, with 16 mismatch samples at tt | 40 | 0.35 | 14.0 |
+| errtank | bandswitch, 220 ns | 6 | 1.39 | 8.3 |
+| errtank | varcv (varactor block) | 6 | 0.60 | 3.6 |
+| errtank | tailnoise, bufloop, spiral | 18 | under 0.03 | 0.2 |
+| errtank | faults: tail filter (tailnoise), varactor (varcv), 86 s with their builds | 12 | | 4.1 |
+| errtank_cover | tuning at two more corners | 2 | 2.55 | 5.1 |
 | errtank_core, _var, _bank | DRC, LVS, extraction, one AC bench at five corners | | | under 1.5 |
 | .ci/run | netlists, layouts, extraction, pytest | | | about 2 |
-| in all | | | | about 182 |
+| in all | | | | about 184 |
 
-The sign-off of the VCO (errtank) took 1952 s on 8 cores in that run, 788 s of it the varactor
-fault's runs on the unmerged extraction, which its copy no longer uses.
+A machine with 2 cores would need about 92 minutes for the simulations at these speeds, within CI's
+120; the model (about 10 minutes a corner) and the start-up and EN-toggle benches, which must run
+300 and 810 ns to read the bias after the 200 ns hold, are most of it.
