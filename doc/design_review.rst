@@ -390,18 +390,15 @@ schematic netlists (H-numbers).
      - Fix
      - Covered by, state now
    * - B1
-     - ff, 125 C, res and cap low: band 1 ends at 2.4245 GHz (1.62 V) and 2.4223 GHz (1.98 V).
+     - ff, 125 C, res and cap low: band 1 ends at 2.4245 GHz (1.62 V), 2.4223 (1.98 V).
      - serious
-     - Varactor 10% wider, larger band step, fixed MIM re-centred.
-     - cover_low at ff_hot_low and in signoff/errtank_cover.toml: at most 2.389 GHz (ff_hot_low),
-       sign-off run on 24c210e.
+     - Varactor 10% wider, larger band step.
+     - cover_low, also in errtank_cover: 2.389 GHz at worst (run on 24c210e).
    * - P1
-     - ff_cold, band 0: the core pfet gates' bias noise (19 nV/rtHz) at -256 MHz/V gives
-       -109.2 dBc/Hz, and the model, which lacked the term, then reads -107.3.
+     - ff_cold, band 0: core gate bias noise, unmodelled, gives -107.3 dBc/Hz.
      - serious
-     - The model carries the term; the gate bias comes filtered from the tail.
-     - Row phase_noise at every corner: -109.9 dBc/Hz at worst
-       (ff_cold, band 0), model bench on 38267b1.
+     - Model term; gate bias filtered from the tail.
+     - phase_noise: -109.9 dBc/Hz at worst (ff_cold, model on 38267b1).
    * - H1
      - The 5 uA replica could only source: after EN, VB sat 19 to 26 mV from its bias at
        ff_cold and ss_cold 300 ns after the edge, decaying over about 40 us.
