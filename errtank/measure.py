@@ -352,8 +352,12 @@ def osc(folder):
     _say("pair_oxide_pct", 100 * max(trace.max() for trace in pair) / rating)
     _say("bank_node_max_pct", 100 * switch_nodes.max() / rating)
 
-    # The toggle flip-flops on the outputs
-    say_division(wave)
+    # The toggle flip-flops on the outputs: a record they cannot be read from leaves the division out,
+    # not the figures above
+    try:
+        say_division(wave)
+    except MeasureError as reason:
+        print(f"no division: {reason}", file=sys.stderr)
 
 
 LATE_AFTER_EN = 290e-9    # least record past the EN edge for the start-up bench's bias figures

@@ -252,6 +252,21 @@ def test_osc_reads_a_flip_flop_that_does_not_toggle(tmp_path, capsys):
     assert found["divides"] == 0
 
 
+def test_osc_keeps_its_figures_when_the_outputs_clock_too_seldom(tmp_path, capsys):
+    time, value = sine(2.44e9, 0.9)
+    flat = np.ones_like(time)
+    slow = 0.9 + 0.8 * np.sign(np.sin(2 * math.pi * 0.3e9 * time))      # 9 clocks in the last 30 ns
+    columns = dict(vd=value, outp=slow, outn=1.8 - slow, idd=flat, icore=flat, top=flat, td=flat, sw1=flat,
+                   sw2=flat, vdd=1.8 * flat, ibias=flat, vtune=flat, tp=flat, tn=flat, ga1=flat, gc1=flat, ga2=flat,
+                   gc2=flat, gp1=flat, gp2=flat, qp=flat, qn=flat)
+    write_wave(tmp_path / "osc.txt", time, **columns)
+    measure.osc(tmp_path)
+    captured = capsys.readouterr()
+    found = figures(captured.out)
+    assert "divides" not in found and "tank_vpp" in found and "pair_oxide_pct" in found
+    assert "no division" in captured.err
+
+
 def test_osc_prints_nothing_for_a_dead_tank(tmp_path, capsys):
     time, value = sine(2.44e9, 0.01)
     flat = np.ones_like(time)

@@ -286,7 +286,10 @@ dropping a row, a corner or a point:
   noise analysis, so the decks that run `.noise` select Sparse.
 - Runs that read nothing more: the divider bench repeated the osc bench's run with toggling
   flip-flops, and the bench fixture now wires its flip-flops as toggles (the specification's load),
-  so the osc bench reads the division; the start-up mismatch samples ran 300 ns for a start-up time
+  so the osc bench reads the division (its check compared the toggle ratio's distance from 1/2 with
+  1/N in floating point and read 38 toggles in 78 clocks as no division at tt; it now compares the
+  toggles with half the clocks, the same bound in whole numbers, and a record it cannot read leaves
+  out the division alone, not the osc figures); the start-up mismatch samples ran 300 ns for a start-up time
   of a few ns and now run 100 ns (the start-up time read at the end of a 60, 100 or 300 ns record is
   the same, since the envelope overshoots and settles from above); the EN-toggle bench read each
   return 390 ns after it and now 280 to 300 ns after it, once the tail has settled to within 0.1 mV;
